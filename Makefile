@@ -1,0 +1,50 @@
+# ============================================================================
+# Makefile            netlists, benches and tests of the column
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= ihp-sg13g2
+export PDK_ROOT
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+BUILD    := build
+NETDIR   := $(BUILD)/netlist
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+.PHONY: netlist
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder, and
+# several runs started together can cut a hierarchy short unless the undo
+# buffer is kept in memory.
+$(NETDIR)/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sym)
+	@mkdir -p $(NETDIR) $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    --rcfile $(abspath cells/xschemrc) -o $(abspath $(NETDIR)) $(notdir $<)
+	@test -s $@
+
+-include rtl/sequencer.mk
+
+.PHONY: clean
+clean:
+	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Build, tests and the main run
+# ----------------------------------------------------------------------------
+
+.PHONY: build test typical
+build: netlist rtl
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# One step run at tt, 60 kHz OLED pole, efficiency 0.2.
+typical: build
+	signoff sim signoff/column.toml step --corner tt --at oled_pole=60e3 --at oled_eta=0.2

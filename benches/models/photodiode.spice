@@ -1,0 +1,12 @@
+* ============================================================================
+* photodiode.spice    pixel photodiode bench model
+* ============================================================================
+* Photocurrent eta times the OLED's light, sunk from the sense node, across
+* the kit's n-well/substrate junction for capacitance and dark current.
+* The kit's dantenna is not used here because its model leaks 0.48 nA at
+* 3.3 V whatever its size (24% of full scale); this junction leaks 13 pA.
+
+.subckt photodiode pd gnd light eta=0.2
+gphoto pd gnd light 0 {eta*1e-9}
+xjunction pd gnd ddnwpsub w=5u l=5u
+.ends photodiode
