@@ -30,6 +30,7 @@ $(NETDIR)/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sym)
 	@test -s $@
 
 -include rtl/sequencer.mk
+-include tools/schematics/schematics.mk
 
 .PHONY: clean
 clean:

@@ -5,7 +5,7 @@
 
 .param vdd=3.3 vddl=1.2
 .param oled_pole=60e3 oled_eta=0.2
-.param preset_level=0.9 mode0_level=0 mode1_level=0 ain_level=3.3 rowlen=256 clock_period=200n
+.param mode0_level=0 mode1_level=0 ain_level=3.3 rowlen=256 clock_period=200n
 .param gate_preset=2.9 anode_preset=1.9
 
 .include models/column_bench.spice
@@ -14,15 +14,11 @@ vvcmd vcmd_source 0 2.0
 
 .ic v(xcolumn.xpixel0.gate)={gate_preset} v(anode0)={anode_preset}
 +   v(xcolumn.xpixel1.gate)={gate_preset} v(anode1)={anode_preset}
-+   v(xcolumn.drive)={gate_preset}
++   v(xcolumn.drive)={gate_preset} v(pd0)={vdd} v(pd1)={vdd}
++   v(xcolumn.xprimary.g2)={gate_preset-0.59} v(xcolumn.xprimary.x)=0.526
++   v(xcolumn.xprimary.xz)=0.526 v(xcolumn.xprimary.n1)=0.526
 
 .control
-dc vpreset 2.5 3.3 0.5m
-meas dc gate_level find v(preset_drive) when v(preset_light)=v(preset_target)
-meas dc anode_level find v(preset_anode) when v(preset_light)=v(preset_target)
-alterparam gate_preset = $&gate_level
-alterparam anode_preset = $&anode_level
-reset
 save v(xcolumn.sense) v(light0) v(xcolumn.l_sel0) v(xcolumn.l_drv0) i(vvdd) i(vvddl)
 tran 20n 50u 0 20n
 wrdata overshoot.txt v(xcolumn.sense) v(light0) v(xcolumn.l_sel0) v(xcolumn.l_drv0) i(vvdd) i(vvddl)

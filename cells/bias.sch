@@ -4,118 +4,119 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mref0 w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=gnd}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=iref}
+C {opin.sym} -400 -340 0 0 {name=p4 lab=vb}
+C {opin.sym} -400 -320 0 0 {name=p5 lab=vcm}
+C {opin.sym} -400 -300 0 0 {name=p6 lab=ib_pri}
+C {opin.sym} -400 -280 0 0 {name=p7 lab=ib_diff}
+C {opin.sym} -400 -260 0 0 {name=p8 lab=ib_gain}
+C {iopin.sym} -400 -240 0 0 {name=p9 lab=isink}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mref0 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=iref}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {iref diode, unit 1 of 4} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=Mref1 w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=Mref1 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l5 lab=iref}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=iref}
-C {lab_pin.sym} 420 30 0 1 {name=l7 lab=iref}
+C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
 T {iref diode, unit 2 of 4} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=Mref2 w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=Mref2 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 30 0 1 {name=l9 lab=iref}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=iref}
-C {lab_pin.sym} 820 30 0 1 {name=l11 lab=iref}
+C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
 T {iref diode, unit 3 of 4} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=Mref3 w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=Mref3 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l13 lab=iref}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=iref}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=iref}
+C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vdd}
 T {iref diode, unit 4 of 4} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=Mpri w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 170 0 1 {name=l17 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=Mpri w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l17 lab=ib_pri}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=iref}
-C {lab_pin.sym} 20 230 0 1 {name=l19 lab=ib_pri}
+C {lab_pin.sym} 20 170 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l20 lab=vdd}
 T {one unit, 0.25 uA to primary} 60 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=Mdiff w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 170 0 1 {name=l21 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=Mdiff w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 230 0 1 {name=l21 lab=ib_diff}
 C {lab_pin.sym} 380 200 0 0 {name=l22 lab=iref}
-C {lab_pin.sym} 420 230 0 1 {name=l23 lab=ib_diff}
+C {lab_pin.sym} 420 170 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 420 200 0 1 {name=l24 lab=vdd}
 T {one unit, 0.25 uA to fb_diff} 460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=Mgain w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 170 0 1 {name=l25 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=Mgain w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 230 0 1 {name=l25 lab=ib_gain}
 C {lab_pin.sym} 780 200 0 0 {name=l26 lab=iref}
-C {lab_pin.sym} 820 230 0 1 {name=l27 lab=ib_gain}
+C {lab_pin.sym} 820 170 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 200 0 1 {name=l28 lab=vdd}
 T {one unit, 0.25 uA to fb_gain} 860 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=Msnk0 w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 170 0 1 {name=l29 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=Msnk0 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 230 0 1 {name=l29 lab=nsink}
 C {lab_pin.sym} 1180 200 0 0 {name=l30 lab=iref}
-C {lab_pin.sym} 1220 230 0 1 {name=l31 lab=nsink}
+C {lab_pin.sym} 1220 170 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1220 200 0 1 {name=l32 lab=vdd}
 T {sink branch, unit 1 of 2} 1260 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=Msnk1 w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 370 0 1 {name=l33 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=Msnk1 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l33 lab=nsink}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=iref}
-C {lab_pin.sym} 20 430 0 1 {name=l35 lab=nsink}
+C {lab_pin.sym} 20 370 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 20 400 0 1 {name=l36 lab=vdd}
 T {sink branch, unit 2 of 2} 60 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=Mndio w=2u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=Mndio w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l37 lab=nsink}
 C {lab_pin.sym} 380 400 0 0 {name=l38 lab=nsink}
 C {lab_pin.sym} 420 430 0 1 {name=l39 lab=gnd}
 C {lab_pin.sym} 420 400 0 1 {name=l40 lab=gnd}
 T {sink diode, long for matching} 460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=Msink w=2u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=Msink w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l41 lab=isink}
 C {lab_pin.sym} 780 400 0 0 {name=l42 lab=nsink}
 C {lab_pin.sym} 820 430 0 1 {name=l43 lab=gnd}
 C {lab_pin.sym} 820 400 0 1 {name=l44 lab=gnd}
 T {sense-line sink 0.5 uA} 860 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=Mstr0 w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 370 0 1 {name=l45 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=Mstr0 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 430 0 1 {name=l45 lab=vcm}
 C {lab_pin.sym} 1180 400 0 0 {name=l46 lab=iref}
-C {lab_pin.sym} 1220 430 0 1 {name=l47 lab=vcm}
+C {lab_pin.sym} 1220 370 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1220 400 0 1 {name=l48 lab=vdd}
 T {string branch, unit 1 of 4} 1260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=Mstr1 w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 570 0 1 {name=l49 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=Mstr1 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l49 lab=vcm}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=iref}
-C {lab_pin.sym} 20 630 0 1 {name=l51 lab=vcm}
+C {lab_pin.sym} 20 570 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l52 lab=vdd}
 T {string branch, unit 2 of 4} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=Mstr2 w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 570 0 1 {name=l53 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=Mstr2 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 1 {name=l53 lab=vcm}
 C {lab_pin.sym} 380 600 0 0 {name=l54 lab=iref}
-C {lab_pin.sym} 420 630 0 1 {name=l55 lab=vcm}
+C {lab_pin.sym} 420 570 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 600 0 1 {name=l56 lab=vdd}
 T {string branch, unit 3 of 4} 460 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=Mstr3 w=1u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 570 0 1 {name=l57 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=Mstr3 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 630 0 1 {name=l57 lab=vcm}
 C {lab_pin.sym} 780 600 0 0 {name=l58 lab=iref}
-C {lab_pin.sym} 820 630 0 1 {name=l59 lab=vcm}
+C {lab_pin.sym} 820 570 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 820 600 0 1 {name=l60 lab=vdd}
 T {string branch, unit 4 of 4} 860 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=Rvb w=0.5u l=492u model=rhigh spiceprefix=X m=1 b=0 body=gnd}
+C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=Rvb w=0.5u l=492u m=1 b=0 model=rhigh body=gnd spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 1 {name=l61 lab=vb}
 C {lab_pin.sym} 1200 630 0 1 {name=l62 lab=gnd}
 T {1.6 MOhm, vb = 1.6 V at 1 uA} 1260 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=Rvcm w=0.5u l=61.5u model=rhigh spiceprefix=X m=1 b=0 body=gnd}
+C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=Rvcm w=0.5u l=61.5u m=1 b=0 model=rhigh body=gnd spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l63 lab=vcm}
 C {lab_pin.sym} 0 830 0 1 {name=l64 lab=vb}
 T {200 kOhm, vcm 0.2 V above vb} 60 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=Cvb w=36u l=36u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=Cvb w=36u l=36u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 400 770 0 1 {name=l65 lab=vb}
 C {lab_pin.sym} 400 830 0 1 {name=l66 lab=gnd}
 T {2 pF, holds vb against az charge} 460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=Cvcm w=36u l=36u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=Cvcm w=36u l=36u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 800 770 0 1 {name=l67 lab=vcm}
 C {lab_pin.sym} 800 830 0 1 {name=l68 lab=gnd}
 T {2 pF, holds vcm against SC charge} 860 840 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -400 0 0 {name=l69 lab=vdd}
-C {iopin.sym} -400 -380 0 0 {name=l70 lab=gnd}
-C {iopin.sym} -400 -360 0 0 {name=l71 lab=iref}
-C {opin.sym} -400 -340 0 0 {name=l72 lab=vb}
-C {opin.sym} -400 -320 0 0 {name=l73 lab=vcm}
-C {opin.sym} -400 -300 0 0 {name=l74 lab=ib_pri}
-C {opin.sym} -400 -280 0 0 {name=l75 lab=ib_diff}
-C {opin.sym} -400 -260 0 0 {name=l76 lab=ib_gain}
-C {iopin.sym} -400 -240 0 0 {name=l77 lab=isink}
+T {Generated by tools/schematics/bias.py from its device list. Make changes there and redraw with make schematics.} -400 -520 0 0 0.3 0.3 {}

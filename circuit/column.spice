@@ -2,16 +2,9 @@
 * column.spice        column top, two rows, with wire loads
 * ============================================================================
 * Logic-side nets (vddl) carry the prefix l_; their level-shifted copies on
-* vdd keep the plain name, with a trailing b for the complement.
+* vdd keep the plain name, with a trailing b for the complement. The cells'
+* netlists come from the run (build/netlist for a hand run).
 
-.include ../build/netlist/pixel.spice
-.include ../build/netlist/primary.spice
-.include ../build/netlist/fb_diff.spice
-.include ../build/netlist/fb_gain.spice
-.include ../build/netlist/cmd_sample.spice
-.include ../build/netlist/bias.spice
-.include ../build/netlist/testmux.spice
-.include ../build/netlist/lvlshift.spice
 .include sequencer.spice
 
 .subckt column vdd vddl gnd iref ph1 ph2 rst_n mode0 mode1
@@ -22,9 +15,9 @@
 * Sequencer, rowlen strapped at the column's pins
 * ----------------------------------------------------------------------------
 xsequencer vddl gnd ph1 rst_n mode0 mode1
-+ rl0 rl1 rl2 rl3 rl4 rl5 rl6 rl7 rl8 rl9 rl10 rl11 rl12 rl13 rl14 rl15
 + l_rst0 l_rst1 l_sel0 l_sel1 l_drv0 l_drv1 l_clr l_az l_hold l_byp l_sout l_clken
-+ sequencer_wrapper
++ rl0 rl1 rl2 rl3 rl4 rl5 rl6 rl7 rl8 rl9 rl10 rl11 rl12 rl13 rl14 rl15
++ sequencer
 
 * ----------------------------------------------------------------------------
 * Clock gating at vddl

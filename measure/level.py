@@ -7,10 +7,13 @@ import numpy as np
 from measure import waveform
 
 # Drawn transfer of the chain, from the capacitor ratios of fb_diff and
-# fb_gain at 5 MHz: fb moves by TRANSFER_S times the sense line's slope.
+# fb_gain at 5 MHz: the mean of fb moves by TRANSFER_S times the sense
+# line's slope. tau_d = C_d/(f C_sc), G = C1/C2, and k_avg is the chain's
+# time-average factor with q = C_sc/C_f = 0.5 and ph1 high 45% of the period
+# (its formula is in fb_diff.sch).
 TAU_D_S = 10e-6
 GAIN = 28.0
-K_AVG = 1.0
+K_AVG = 0.9926
 TRANSFER_S = TAU_D_S * GAIN * K_AVG
 SPAN_V = 1.0
 WINDOW_S = 5e-6

@@ -2,10 +2,6 @@
 # measure/row.py        figures of one programmed row
 # ============================================================================
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from measure import level, waveform
@@ -55,29 +51,12 @@ def figures(data, vddl, command_pct, preset_pct):
         "settle_us": settle * 1e6,
         "overshoot_pct": waveform.overshoot_pct(levels, preset_pct, final),
         "error_mv": (command_pct - final) * level.SPAN_V * 10.0,
-        "idd_ua": idd * 1e6,
+        "idd_analog_ua": idd * 1e6,
     }
 
 
 BENCHES = {
-    "step":      (100.0, 1.0,  ["static_error_pct", "settle_us", "idd_ua", "level_pct"]),
+    "step":      (100.0, 1.0,  ["static_error_pct", "settle_us", "idd_analog_ua", "level_pct"]),
     "overshoot": (100.0, 90.0, ["overshoot_pct", "level_pct"]),
     "offset":    (100.0, 100.0, ["error_mv", "level_pct"]),
 }
-
-
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        raise SystemExit(f"usage: python3 -m measure.row {'|'.join(BENCHES)}")
-    name = argv[1]
-    command, preset, printed = BENCHES[name]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
-    data = waveform.read_wrdata(folder / f"{name}.txt", NAMES)
-    found = figures(data, vddl, command, preset)
-    for key in printed:
-        print(f"{key} = {found[key]:.6g}")
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -2,10 +2,6 @@
 # measure/sensor_out.py  reset-ramp slope against photocurrent
 # ============================================================================
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from measure import waveform
@@ -41,21 +37,3 @@ def line_residual_pct(current, slope):
         raise ValueError("a reading is not positive")
     fit = np.polyval(np.polyfit(current, slope, 1), current)
     return float(np.max(np.abs(slope - fit) / slope)) * 100.0
-
-
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
-    eta = float(os.environ.get("SIGNOFF_OLED_ETA", "0.2"))
-    currents, slopes = [], []
-    for level in LEVELS:
-        data = waveform.read_wrdata(folder / f"sensor_out_{level}.txt", ["pad", "light", "rst"])
-        slope, light = ramp_slope(data, vddl)
-        currents.append(eta * light * 1e-9)
-        slopes.append(slope)
-        print(f"slope_{level.replace('.', 'p')}_v_per_s = {slope:.6g}")
-    print(f"linearity_pct = {line_residual_pct(currents, slopes):.4f}")
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -34,7 +34,7 @@ def test_settling_and_static_error():
     expected = (CLOSE - CYCLE0) + 3e-6 * np.log(99 / 1.0)
     assert found["settle_us"] == pytest.approx(expected * 1e6, abs=0.4)
     assert found["static_error_pct"] < 0.01
-    assert found["idd_ua"] == pytest.approx(8.0, rel=1e-6)
+    assert found["idd_analog_ua"] == pytest.approx(8.0, rel=1e-6)
 
 
 def test_settling_catches_a_factor_of_two():

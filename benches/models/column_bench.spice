@@ -2,7 +2,8 @@
 * column_bench.spice  sources, OLEDs and preset replica of the column benches
 * ============================================================================
 * Included by every column bench. The deck sets oled_pole, oled_eta, rowlen,
-* clock_period, the preset level, the mode levels and the command source.
+* clock_period, the mode levels and the command source; the preset comes as
+* gate_preset and anode_preset from the preset deck of the same run.
 
 .include ../../circuit/column.spice
 .include oled.spice
@@ -10,6 +11,11 @@
 .include clock.spice
 .include iref.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* The column has no operating point of its own with its switches open and the
+* loop wide open, so Newton needs more iterations and a weak shunt on every
+* node (0.03 pA at 3.3 V).
+.options rshunt=1e14 itl1=1000
 
 * ----------------------------------------------------------------------------
 * Supplies, clock, reference
@@ -64,15 +70,3 @@ xpd0   pd0 0 light0 photodiode eta={oled_eta}
 xoled1 anode1 0 light1 oled pole={oled_pole} eta={oled_eta}
 xpd1   pd1 0 light1 photodiode eta={oled_eta}
 
-* ----------------------------------------------------------------------------
-* Preset replica
-* ----------------------------------------------------------------------------
-* A pixel in bypass (gate on the drive port, reset on, row deselected) and
-* its OLED. A DC sweep of its drive finds the gate and anode voltages of the
-* preset level, which the transient then takes as initial conditions.
-vpreset  preset_drive 0 2.9
-xpreset  vdd 0 preset_drive preset_sense preset_anode preset_pd vdd 0 vdd 0 0 vdd pixel
-rpreset  preset_sense 0 1g
-xopreset preset_anode 0 preset_light oled pole={oled_pole} eta={oled_eta}
-xppreset preset_pd 0 preset_light photodiode eta={oled_eta}
-vtarget  preset_target 0 {preset_level*2/oled_eta}

@@ -5,6 +5,6 @@
 * source impedance.
 
 .subckt iref out gnd
-biref out gnd i = {1e-6*(temper + 273.15)/300.15}
+biref out gnd i = 1e-6*(temper + 273.15)/300.15
 rsource out gnd 1g
 .ends iref

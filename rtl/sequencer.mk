@@ -1,0 +1,16 @@
+# ============================================================================
+# sequencer.mk        Icarus build of the sequencer for d_cosim
+# ============================================================================
+
+BUILD    ?= build
+IVERILOG ?= iverilog
+RTLDIR   := $(BUILD)/rtl
+
+.PHONY: rtl
+rtl: $(RTLDIR)/sequencer.vvp
+
+# ngspice's ivlng shim loads this file into its own libvvp, so it must come
+# from the Icarus that ngspice was built against (the one on PATH).
+$(RTLDIR)/sequencer.vvp: rtl/sequencer.sv rtl/sequencer.mk
+	@mkdir -p $(RTLDIR)
+	$(IVERILOG) -g2012 -Wall -s sequencer -o $@ rtl/sequencer.sv
