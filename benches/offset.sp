@@ -19,7 +19,11 @@ vvcmd vcmd_source 0 2.0
 +   v(xcolumn.xprimary.xz)=0.526 v(xcolumn.xprimary.n1)=0.526
 
 .control
-save v(xcolumn.sense) v(light0) v(xcolumn.l_sel0) v(xcolumn.l_drv0) i(vvdd) i(vvddl)
+* A chain that saturates after az leaves the row with no level to measure,
+* so the run stops there and the bench reports it.
+stop when time > 4u when v(xcolumn.fb) > 2.9
+stop when time > 4u when v(xcolumn.fb) < 0.3
+save v(xcolumn.fb) v(xcolumn.sense) v(light0) v(xcolumn.l_sel0) v(xcolumn.l_drv0) i(vvdd) i(vvddl)
 tran 20n 50u 0 20n
 wrdata offset.txt v(xcolumn.sense) v(light0) v(xcolumn.l_sel0) v(xcolumn.l_drv0) i(vvdd) i(vvddl)
 .endc

@@ -20,7 +20,11 @@ vvcmd vcmd_source 0 pwl(0 2.0 20u 2.0 20.01u 1.7)
 +   v(xcolumn.xprimary.xz)=0.526 v(xcolumn.xprimary.n1)=0.526
 
 .control
-save v(xcolumn.sense) v(light0) v(light1) v(xcolumn.l_drv0) v(xcolumn.l_drv1)
+* A chain that saturates after az leaves the row with no level to measure,
+* so the run stops there and the bench reports it.
+stop when time > 4u when v(xcolumn.fb) > 2.9
+stop when time > 4u when v(xcolumn.fb) < 0.3
+save v(xcolumn.fb) v(xcolumn.sense) v(light0) v(light1) v(xcolumn.l_drv0) v(xcolumn.l_drv1)
 + v(xcolumn.drive) v(xcolumn.fb) v(xcolumn.inp) v(xcolumn.inn) v(xcolumn.out)
 tran 20n 105u 0 20n
 wrdata rows.txt v(xcolumn.sense) v(light0) v(light1) v(xcolumn.l_drv0) v(xcolumn.l_drv1)

@@ -25,3 +25,41 @@ Each entry gives what failed, its cause and its fix.
    1.76 V and 1.98 V. The kit's rhigh model adds the head resistance and the
    width loss, so the lengths were cut to 492 um and 61.5 um, which give
    1.600 V and 1.800 V at tt.
+
+4. No operating point for the whole column
+   With every switch open at t = 0 the column has floating summing nodes and
+   a wide-open loop, and neither the DC sweep of the preset nor the first
+   transient point converged. The benches give Newton 1000 iterations and a
+   1e14 Ohm shunt on every node, set initial conditions on the primary's
+   Miller nodes, the pixels and the sense nodes, and find the preset in a
+   separate deck (benches/preset.sp) of a pixel alone. The sensor-out deck
+   and the fast corner still fail at the first point.
+
+5. The sequencer cannot be reloaded in one ngspice run
+   ``reset`` after ``alterparam`` re-creates the d_cosim instance, and
+   Icarus' runtime refuses a second run in the same process ("This VVP
+   simulation has already run"), so every output stayed low. The preset is
+   therefore computed in its own ngspice run, and measure/bench.py passes
+   the gate and anode voltages to the column run as parameters.
+
+6. The feedback chain saturates after clr
+   In the column, fb_diff's output leaves vcm by 0.5 V to 1 V within 1 us of
+   clr opening and settles only after about 5 us, so fb is at or near a rail
+   when az samples it at cycle 10 and the loop drives the light away from the
+   command (31.5% instead of 100% at the end of the step row at tt). The
+   output stage sinks only its 1 uA bias into the 2 pF of C_d, and a residue
+   of the summing node at clr off is amplified by (C_d + C_f)/C_f = 26. With
+   the chain started at vcm and a second switch holding the summing node at
+   vcm during clr, fb_diff still sat 70 mV below vcm after 8 us, which fb_gain
+   multiplies by 28. The size of that offset matches the charge of one
+   0.6 um switch divided by C_sc (40 fF), so injection into the summing node
+   is the suspected cause; this was not confirmed. Not fixed: the column
+   benches stop a run once fb leaves 0.3 V to 2.9 V after az.
+
+7. Simulation cost eight times the plan's
+   The column costs about 25 s of CPU per simulated us, against the 3 s that
+   the plan's CI budget assumed: each clock edge takes about 110 time points
+   with the 2 ns edges, the 130 nm clock gates and the level shifters, and
+   the cost did not fall with a larger tmax, trtol or the trapezoidal method.
+   reltol of 1e-3 or 3e-4 stopped the run with 'timestep too small'. A full
+   set of column runs would take about 2.4 hours on 8 cores.

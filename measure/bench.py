@@ -13,8 +13,9 @@ from measure import row, rows, sensor_out, waveform
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
-# Starting level (fraction of full scale) of each pixel
+# Starting level (fraction of full scale) of each pixel, and the run's end
 PRESETS = {"step": 0.01, "overshoot": 0.9, "offset": 1.0, "rows": 0.01}
+STOPS = {"step": 50e-6, "overshoot": 50e-6, "offset": 50e-6, "rows": 105e-6}
 SENSOR_LEVELS = sensor_out.LEVELS
 SENSE_CAP_F = 0.8e-12
 NGSPICE_MINUTES = 80
@@ -86,6 +87,15 @@ def column(env, bench, name, values):
     return _run(env["dir"], name, lines)
 
 
+def whole(data, bench):
+    """The deck stops early where the chain saturates after az; such a run has no level."""
+    end = data["time"][-1]
+    if end < 0.99 * STOPS[bench]:
+        raise SimulationFailed(f"the run stopped at {end * 1e6:.2f} us because fb left 0.3 V to 2.9 V after az "
+                               "(the chain saturated), so the row has no level to measure")
+    return data
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in (*PRESETS, "sensor_out"):
         raise SystemExit(f"usage: python3 -m measure.bench {'|'.join([*PRESETS, 'sensor_out'])}")
@@ -113,13 +123,13 @@ def main(argv):
     print(f"gate_preset_v = {gate:.6g}")
     column(env, bench, bench, {"gate_preset": gate, "anode_preset": anode})
     if bench == "rows":
-        data = waveform.read_wrdata(env["dir"] / "rows.txt", ["sense", "light0", "light1", "drv0", "drv1"])
+        data = whole(waveform.read_wrdata(env["dir"] / "rows.txt", ["sense", "light0", "light1", "drv0", "drv1"]), bench)
         for index, (error, held) in enumerate(rows.held_errors(data, vddl)):
             print(f"held{index}_pct = {held:.4f}")
             print(f"error_pct = {abs(error):.4f}")
         return 0
     command, preset_pct, printed = row.BENCHES[bench]
-    data = waveform.read_wrdata(env["dir"] / f"{bench}.txt", row.NAMES)
+    data = whole(waveform.read_wrdata(env["dir"] / f"{bench}.txt", row.NAMES), bench)
     found = row.figures(data, vddl, command, preset_pct)
     for key in printed:
         print(f"{key} = {found[key]:.6g}")
