@@ -33,7 +33,9 @@ points at the pending row that stands in for it.
      - serious
      - clr shorts the chain's feedback capacitors from sel off until
        cycle 4.
-     - rows bench (its 70% row follows a 100% row)
+     - rows bench (its 70% row follows a 100% row). The fix is not
+       enough yet: fb_diff leaves vcm after clr opens and fb sits at a
+       rail at az (failures, item 6); its rows stay pending.
    * - R3
      - The primary's input gate divides a command coupled through one
        C_az (4.8% FS).
@@ -86,7 +88,10 @@ points at the pending row that stands in for it.
      - serious
      - Single-row benches from preset levels, a reduced sensor-out deck
        on the 100 kHz tester clock.
-     - CPU table of the datasheet, CI wall time
+     - CPU table of the datasheet. Still open: the column costs about
+       25 s of CPU per simulated us, not 3 s (failures, item 7), so full
+       column runs would take about 2.4 hours on 8 cores (pending row
+       ci_time).
    * - R11
      - The column current missed vddl.
      - moderate
@@ -98,15 +103,16 @@ points at the pending row that stands in for it.
        to 10% from 1% has a crossover near 1.5 kHz at the slow corner
        and cannot settle to 1% FS in 40 us.
      - serious
-     - Not fixed in this first cut. The integration rate would have to
-       follow the commanded current.
+     - Not fixed in this first cut, and not yet shown by a run. The
+       integration rate would have to follow the commanded current.
      - still open, pending row settling_low_levels
    * - S2
      - The boost can wind up while the OLED capacitor charges, so the
        light overshoots after a step from 1% at the slow corner.
      - serious
-     - Not fixed in this first cut.
-     - step settling and overshoot rows at the slow corner
+     - Not fixed in this first cut, and not yet shown, because the loop
+       does not regulate yet.
+     - still open, pending row boost_windup
    * - S3
      - The offset bench read its window before the loop had settled to
        its offset, about 21% short.

@@ -63,3 +63,14 @@ Each entry gives what failed, its cause and its fix.
    the cost did not fall with a larger tmax, trtol or the trapezoidal method.
    reltol of 1e-3 or 3e-4 stopped the run with 'timestep too small'. A full
    set of column runs would take about 2.4 hours on 8 cores.
+
+8. vb and vcm moved at az
+   vb was a tap of the vcm resistor string, 1.6 MOhm to ground. The charge
+   of both C_az at az on pulled vb down, recovering with a 3 us time
+   constant, and vcm moved with it by up to 110 mV, which the chain took as
+   signal. vb now comes from a two-diode NMOS stack on its own 0.5 uA branch
+   (1.61 V, about 130 kOhm), and the vcm string carries vcm alone. In a 12 us
+   run at tt vcm then stayed within 3 mV of 1.80 V, but fb still swung from
+   rail to rail after clr opened (item 6): the summing node of fb_diff moved
+   by up to 75 mV while the sense line settled, and fb_gain multiplied the
+   residue by 28.

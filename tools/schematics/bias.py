@@ -9,8 +9,11 @@ PORTS = [
     ("opin", "ib_pri"), ("opin", "ib_diff"), ("opin", "ib_gain"), ("iopin", "isink"),
 ]
 
-# The kit's rhigh model adds head resistance and width loss, so Rvb and Rvcm
-# are shorter than 1360 Ohm/sq alone gives. They set 1.600 V and 1.800 V at tt.
+# The kit's rhigh model adds head resistance and width loss, so Rvcm0 and
+# Rvcm1 are shorter than 1360 Ohm/sq alone gives; together they set 1.800 V
+# at tt. vb comes from a diode stack of its own: tapped off the vcm string
+# (1.6 MOhm) it took 3 us to recover from the C_az charge at az on, and it
+# dragged vcm with it.
 DEVICES = [
     # kind    name     nets                    size              reason
     ("pmos",  "Mref0", "iref iref vdd vdd",    "w=1u l=4u",      "iref diode, unit 1 of 4"),
@@ -28,8 +31,12 @@ DEVICES = [
     ("pmos",  "Mstr1", "vcm iref vdd vdd",     "w=1u l=4u",      "string branch, unit 2 of 4"),
     ("pmos",  "Mstr2", "vcm iref vdd vdd",     "w=1u l=4u",      "string branch, unit 3 of 4"),
     ("pmos",  "Mstr3", "vcm iref vdd vdd",     "w=1u l=4u",      "string branch, unit 4 of 4"),
-    ("rhigh", "Rvb",   "vb gnd",               "w=0.5u l=492u",  "1.6 MOhm, vb = 1.6 V at 1 uA"),
-    ("rhigh", "Rvcm",  "vcm vb",               "w=0.5u l=61.5u", "200 kOhm, vcm 0.2 V above vb"),
+    ("rhigh", "Rvcm0", "vcm_tap gnd",          "w=0.5u l=492u",  "1.6 MOhm, lower part of the vcm string"),
+    ("rhigh", "Rvcm1", "vcm vcm_tap",          "w=0.5u l=61.5u", "200 kOhm, vcm = 1.8 V at 1 uA"),
+    ("pmos",  "Mvb0",  "vb iref vdd vdd",      "w=1u l=4u",      "vb branch, unit 1 of 2"),
+    ("pmos",  "Mvb1",  "vb iref vdd vdd",      "w=1u l=4u",      "vb branch, unit 2 of 2"),
+    ("nmos",  "Mvbu",  "vb vb vb_mid gnd",     "w=1u l=2u",      "vb diode, 1.61 V stack at 0.5 uA"),
+    ("nmos",  "Mvbl",  "vb_mid vb_mid gnd gnd", "w=1u l=2u",     "vb diode, 130 kOhm stack"),
     ("cmim",  "Cvb",   "vb gnd",               "w=36u l=36u",    "2 pF, holds vb against az charge"),
     ("cmim",  "Cvcm",  "vcm gnd",              "w=36u l=36u",    "2 pF, holds vcm against SC charge"),
 ]

@@ -26,7 +26,7 @@ The blocks are listed in the following table.
 | fb_diff | cells/fb_diff.sch | switched-capacitor differentiator, tau_d 10 us |
 | fb_gain | cells/fb_gain.sch | switched-capacitor gain of 28, roll-off near 300 kHz |
 | cmd_sample | cells/cmd_sample.sch | matched 1 pF C_az pair for command and feedback |
-| bias | cells/bias.sch | mirrors of iref, vb 1.6 V, vcm 1.8 V, 0.5 uA sense-line sink |
+| bias | cells/bias.sch | mirrors of iref, vb 1.6 V from a diode stack, vcm 1.8 V from a resistor string, 0.5 uA sense-line sink |
 | testmux | cells/testmux.sch | loop, bypass and sensor-out transmission gates |
 | lvlshift | cells/lvlshift.sch | vddl to vdd level shifter with matched complementary outputs |
 | sequencer | rtl/sequencer.sv | row phases and test modes, ROWS = 2 in the benches |
@@ -54,9 +54,9 @@ The figures below come from the schematic, from `signoff sim` runs of this relea
 | Static error, 1% to 100% step | 1% FS | 68.5% FS | step, tt, 60 kHz, eta 0.2, full 50 us run without the stop |
 | Settling to 1% | 40 us | not settled | same run |
 | Held error, two rows | 2% FS | no value, chain saturated at 4 us | rows, tt |
-| Feedback op-amp phase margin | 60 deg | 68.0 deg (worst of four) | stab, tt |
-| Chain transfer against tau_d G k_avg | 0.5% (project) | 5.04% | chain, tt |
-| Analog column current | 12 uA with the sequencer | 9.55 uA without the sequencer | step, tt, full run |
+| Feedback op-amp phase margin | 60 deg | 67.0 deg (worst of four phases and four corners) | stab, all corners, signoff run of CI |
+| Chain transfer against tau_d G k_avg | 0.5% (project) | 5.04% (0.07% to 5.04% over corners and slopes) | chain, all corners, signoff run of CI |
+| Analog column current | 12 uA with the sequencer | 9.55 uA without the sequencer | step, tt, full run, before vb got its own 0.5 uA branch |
 
 Every open item, with its reason, is listed in signoff/pending. The review findings and their cover are in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
@@ -66,10 +66,12 @@ The column costs about 25 s of CPU per simulated microsecond at tt, eight times 
 
 | Bench | Runs in CI | Simulated us | CPU at tt |
 |---|---|---|---|
-| step | 16 | 50 | 19.3 min (full run); about 1.5 min with the saturation stop |
-| overshoot | 16 | 50 | about 1.5 min with the stop |
-| offset | 16 samples | 50 | about 1.5 min with the stop |
-| rows | 4 | 105 | about 1.5 min with the stop |
-| sensor_out | 4 corners, 5 levels | up to 8.3 ms at 100 kHz | fails at the operating point |
-| stab | 4 | AC | under 1 min |
-| chain | 4 | 30 | about 1 min |
+| step | 16 | 50 | 19.3 min for the full run; 103 s with the saturation stop at 4 us |
+| overshoot | 16 | 50 | about 100 s with the stop |
+| offset | 16 samples | 50 | 114 s with the stop (sample 10) |
+| rows | 4 | 105 | 99 s with the stop |
+| sensor_out | 4 corners, 5 levels | up to 6.3 ms at 100 kHz | 33 s, failing at the first point; the slow corner runs into its 20-minute limit |
+| stab | 4 | AC | 3 s |
+| chain | 4 | 30 | 51 s |
+
+The CPU times with the stop come from the CI run of this release, taken from the run folders' file times.
