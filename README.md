@@ -54,7 +54,7 @@ The figures below come from the schematic, from `signoff sim` runs of this relea
 | Static error, 1% to 100% step | 1% FS | 68.5% FS | step, tt, 60 kHz, eta 0.2, full 50 us run without the stop |
 | Settling to 1% | 40 us | not settled | same run |
 | Held error, two rows | 2% FS | no value, chain saturated at 4 us | rows, tt |
-| Feedback op-amp phase margin | 60 deg | 67.0 deg (worst of four phases and four corners) | stab, all corners, signoff run of CI |
+| Feedback op-amp phase margin | 60 deg | 66.97 deg (worst of four phases and four corners, at fast) | stab, all corners, signoff run of CI |
 | Chain transfer against tau_d G k_avg | 0.5% (project) | 5.04% (0.07% to 5.04% over corners and slopes) | chain, all corners, signoff run of CI |
 | Analog column current | 12 uA with the sequencer | 9.55 uA without the sequencer | step, tt, full run, before vb got its own 0.5 uA branch |
 
@@ -70,8 +70,8 @@ The column costs about 25 s of CPU per simulated microsecond at tt, eight times 
 | overshoot | 16 | 50 | about 100 s with the stop |
 | offset | 16 samples | 50 | 114 s with the stop (sample 10) |
 | rows | 4 | 105 | 99 s with the stop |
-| sensor_out | 4 corners, 5 levels | up to 6.3 ms at 100 kHz | 33 s, failing at the first point; the slow corner runs into its 20-minute limit |
+| sensor_out | 4 corners, 5 levels | up to 6.3 ms at 100 kHz | over 20 min at tt and slow, where the 20 pA ramp runs into the bench's limit; fast and cold fail at the first point |
 | stab | 4 | AC | 3 s |
 | chain | 4 | 30 | 51 s |
 
-The CPU times with the stop come from the CI run of this release, taken from the run folders' file times.
+The CPU times with the stop come from a CI run of this release, taken from the run folders' file times. The whole CI run took 30 minutes on 8 cores, most of it in the two sensor-out runs.
