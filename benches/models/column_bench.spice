@@ -1,5 +1,5 @@
 * ============================================================================
-* column_bench.spice  sources, OLEDs and preset replica of the column benches
+* column_bench.spice  sources, OLEDs and photodiodes of the column benches
 * ============================================================================
 * Included by every column bench. The deck sets oled_pole, oled_eta, rowlen,
 * clock_period, the mode levels and the command source; the preset comes as
