@@ -40,12 +40,36 @@ clean:
 # Build, tests and the main run
 # ----------------------------------------------------------------------------
 
-.PHONY: build test typical
+.PHONY: build test typical packages
 build: netlist rtl
 
-test: build
+# A fresh machine has no pytest, so the tests install what they import.
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: build packages
 	$(PYTHON) -m pytest -q tests
 
 # One step run at tt, 60 kHz OLED pole, efficiency 0.2.
-typical: build
+typical: build packages
 	signoff sim signoff/column.toml step --corner tt --at oled_pole=60e3 --at oled_eta=0.2
+
+# ----------------------------------------------------------------------------
+# Solver settings
+# ----------------------------------------------------------------------------
+
+# The step bench at tt with the options of signoff/column.toml against a
+# tight reference (gear, reltol 1e-5); the two must agree within 0.1% FS of
+# static error and 1 us of settling. The reference run takes about an hour.
+CONVERGENCE := build/convergence
+STEP_RUN    := build/signoff/column.sim.step/spec/step
+STEP_AT     := --at oled_pole=60e3 --at oled_eta=0.2
+
+.PHONY: convergence
+convergence: build packages
+	@mkdir -p $(CONVERGENCE)
+	COLUMN_SPICE_OPTIONS="method=gear reltol=1e-5" signoff sim signoff/column.toml step --corner tt $(STEP_AT)
+	cp $(STEP_RUN)/*/figures.json $(CONVERGENCE)/tight.json
+	signoff sim signoff/column.toml step --corner tt $(STEP_AT)
+	cp $(STEP_RUN)/*/figures.json $(CONVERGENCE)/chosen.json
+	$(PYTHON) -m measure.convergence $(CONVERGENCE)/tight.json $(CONVERGENCE)/chosen.json | tee $(CONVERGENCE)/result.txt

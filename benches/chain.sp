@@ -24,10 +24,13 @@
 * ----------------------------------------------------------------------------
 vvdd vdd 0 {vdd}
 
-* vcm and vb as resistor taps of the bias block, with its hold capacitors
+* vcm, vcms and vb as the bias block's outputs, with its hold capacitors
 vvcm  vcm_source 0 1.8
 rvcm  vcm_source vcm 100k
 cvcm  vcm 0 2p
+vvcms vcms_source 0 1.8
+rvcms vcms_source vcms 100k
+cvcms vcms 0 2p
 vvb   vb_source 0 1.6
 rvb   vb_source vb 100k
 cvb   vb 0 2p
@@ -70,8 +73,8 @@ cline line 0 0.5p
 * ----------------------------------------------------------------------------
 * Chain and its load, C_az through the az gate to vb
 * ----------------------------------------------------------------------------
-xdiff vdd 0 line diff_out vcm ph1 ph1b ph2 ph2b clr clrb ib_diff fb_diff
-xgain vdd 0 diff_out fb vcm ph1 ph1b ph2 ph2b clr clrb ib_gain fb_gain
+xdiff vdd 0 line diff_out diff_out vcm vcms ph1 ph1b ph2 ph2b clr clrb ib_diff fb_diff
+xgain vdd 0 diff_out fb fb vcm vcms ph1 ph1b ph2 ph2b clr clrb ib_gain fb_gain
 xazn fb vdd az_plate 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xazp fb 0 az_plate vdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 xcaz az_plate vb cap_cmim w=25.767u l=25.767u m=1

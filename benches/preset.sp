@@ -1,6 +1,6 @@
 * preset: the starting level of a pixel, from a DC sweep in bypass
 * ============================================================================
-* preset.sp           gate and anode voltages of the preset level
+* preset.sp           gate voltage of the preset level
 * ============================================================================
 
 .param vdd=3.3
@@ -23,6 +23,5 @@ vlevel level 0 {preset_level*2/oled_eta}
 dc vain 2.0 3.6 5m
 let target = v(level)[0]
 meas dc gate_preset when v(light)=$&target
-meas dc anode_preset find v(anode) at=$&gate_preset
 .endc
 .end

@@ -9,10 +9,11 @@ C {iopin.sym} -400 -380 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=iref}
 C {opin.sym} -400 -340 0 0 {name=p4 lab=vb}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=vcm}
-C {opin.sym} -400 -300 0 0 {name=p6 lab=ib_pri}
-C {opin.sym} -400 -280 0 0 {name=p7 lab=ib_diff}
-C {opin.sym} -400 -260 0 0 {name=p8 lab=ib_gain}
-C {iopin.sym} -400 -240 0 0 {name=p9 lab=isink}
+C {opin.sym} -400 -300 0 0 {name=p6 lab=vcms}
+C {opin.sym} -400 -280 0 0 {name=p7 lab=ib_pri}
+C {opin.sym} -400 -260 0 0 {name=p8 lab=ib_diff}
+C {opin.sym} -400 -240 0 0 {name=p9 lab=ib_gain}
+C {iopin.sym} -400 -220 0 0 {name=p10 lab=isink}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mref0 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
@@ -79,68 +80,98 @@ C {lab_pin.sym} 780 400 0 0 {name=l42 lab=nsink}
 C {lab_pin.sym} 820 430 0 1 {name=l43 lab=gnd}
 C {lab_pin.sym} 820 400 0 1 {name=l44 lab=gnd}
 T {sense-line sink 0.5 uA} 860 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=Mstr0 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 430 0 1 {name=l45 lab=vcm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=Mrsrc w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 430 0 1 {name=l45 lab=r}
 C {lab_pin.sym} 1180 400 0 0 {name=l46 lab=iref}
 C {lab_pin.sym} 1220 370 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1220 400 0 1 {name=l48 lab=vdd}
-T {string branch, unit 1 of 4} 1260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=Mstr1 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l49 lab=vcm}
-C {lab_pin.sym} -20 600 0 0 {name=l50 lab=iref}
-C {lab_pin.sym} 20 570 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 20 600 0 1 {name=l52 lab=vdd}
-T {string branch, unit 2 of 4} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=Mstr2 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 630 0 1 {name=l53 lab=vcm}
-C {lab_pin.sym} 380 600 0 0 {name=l54 lab=iref}
-C {lab_pin.sym} 420 570 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 420 600 0 1 {name=l56 lab=vdd}
-T {string branch, unit 3 of 4} 460 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=Mstr3 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 630 0 1 {name=l57 lab=vcm}
-C {lab_pin.sym} 780 600 0 0 {name=l58 lab=iref}
-C {lab_pin.sym} 820 570 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 820 600 0 1 {name=l60 lab=vdd}
-T {string branch, unit 4 of 4} 860 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=Rvcm0 w=0.5u l=492u m=1 b=0 model=rhigh body=gnd spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 1 {name=l61 lab=vcm_tap}
-C {lab_pin.sym} 1200 630 0 1 {name=l62 lab=gnd}
-T {1.6 MOhm, lower part of the vcm string} 1260 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=Rvcm1 w=0.5u l=61.5u m=1 b=0 model=rhigh body=gnd spiceprefix=X}
-C {lab_pin.sym} 0 770 0 1 {name=l63 lab=vcm}
-C {lab_pin.sym} 0 830 0 1 {name=l64 lab=vcm_tap}
-T {200 kOhm, vcm = 1.8 V at 1 uA} 60 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 800 0 0 {name=Mvb0 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 830 0 1 {name=l65 lab=vb}
-C {lab_pin.sym} 380 800 0 0 {name=l66 lab=iref}
-C {lab_pin.sym} 420 770 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 420 800 0 1 {name=l68 lab=vdd}
-T {vb branch, unit 1 of 2} 460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 800 0 0 {name=Mvb1 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 830 0 1 {name=l69 lab=vb}
-C {lab_pin.sym} 780 800 0 0 {name=l70 lab=iref}
-C {lab_pin.sym} 820 770 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 820 800 0 1 {name=l72 lab=vdd}
-T {vb branch, unit 2 of 2} 860 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=Mvbu w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l73 lab=vb}
-C {lab_pin.sym} 1180 800 0 0 {name=l74 lab=vb}
-C {lab_pin.sym} 1220 830 0 1 {name=l75 lab=vb_mid}
-C {lab_pin.sym} 1220 800 0 1 {name=l76 lab=gnd}
-T {vb diode, 1.61 V stack at 0.5 uA} 1260 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=Mvbl w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l77 lab=vb_mid}
-C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=vb_mid}
-C {lab_pin.sym} 20 1030 0 1 {name=l79 lab=gnd}
-C {lab_pin.sym} 20 1000 0 1 {name=l80 lab=gnd}
-T {vb diode, 130 kOhm stack} 60 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=Cvb w=36u l=36u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 400 970 0 1 {name=l81 lab=vb}
-C {lab_pin.sym} 400 1030 0 1 {name=l82 lab=gnd}
-T {2 pF, holds vb against az charge} 460 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=Cvcm w=36u l=36u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 800 970 0 1 {name=l83 lab=vcm}
-C {lab_pin.sym} 800 1030 0 1 {name=l84 lab=gnd}
-T {2 pF, holds vcm against SC charge} 860 1040 0 0 0.2 0.2 {}
+T {replica branch, 0.25 uA} 1260 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=Mrd w=8u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l49 lab=g}
+C {lab_pin.sym} -20 600 0 0 {name=l50 lab=g}
+C {lab_pin.sym} 20 570 0 1 {name=l51 lab=r}
+C {lab_pin.sym} 20 600 0 1 {name=l52 lab=r}
+T {replica of the followers at their current density} 60 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=Mgd0 w=20u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l53 lab=g}
+C {lab_pin.sym} 380 600 0 0 {name=l54 lab=g}
+C {lab_pin.sym} 420 630 0 1 {name=l55 lab=gm}
+C {lab_pin.sym} 420 600 0 1 {name=l56 lab=gnd}
+T {gate stack, upper diode, sets vcm = 1.80 V at tt} 460 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=Mgd1 w=20u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=l57 lab=gm}
+C {lab_pin.sym} 780 600 0 0 {name=l58 lab=gm}
+C {lab_pin.sym} 820 630 0 1 {name=l59 lab=gnd}
+C {lab_pin.sym} 820 600 0 1 {name=l60 lab=gnd}
+T {gate stack, lower diode} 860 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=Mcm0 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 1 {name=l61 lab=vcm}
+C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=iref}
+C {lab_pin.sym} 1220 570 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 1220 600 0 1 {name=l64 lab=vdd}
+T {vcm follower bias, unit 1 of 2} 1260 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=Mcm1 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 830 0 1 {name=l65 lab=vcm}
+C {lab_pin.sym} -20 800 0 0 {name=l66 lab=iref}
+C {lab_pin.sym} 20 770 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 20 800 0 1 {name=l68 lab=vdd}
+T {vcm follower bias, unit 2 of 2} 60 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 800 0 0 {name=Mfcm w=16u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 830 0 1 {name=l69 lab=gnd}
+C {lab_pin.sym} 380 800 0 0 {name=l70 lab=g}
+C {lab_pin.sym} 420 770 0 1 {name=l71 lab=vcm}
+C {lab_pin.sym} 420 800 0 1 {name=l72 lab=vcm}
+T {vcm follower, twice Mrd at 0.5 uA, 95 kOhm} 460 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 800 0 0 {name=Mcs0 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 830 0 1 {name=l73 lab=vcms}
+C {lab_pin.sym} 780 800 0 0 {name=l74 lab=iref}
+C {lab_pin.sym} 820 770 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 820 800 0 1 {name=l76 lab=vdd}
+T {vcms follower bias, 0.25 uA} 860 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=Mfcs w=8u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 830 0 1 {name=l77 lab=gnd}
+C {lab_pin.sym} 1180 800 0 0 {name=l78 lab=g}
+C {lab_pin.sym} 1220 770 0 1 {name=l79 lab=vcms}
+C {lab_pin.sym} 1220 800 0 1 {name=l80 lab=vcms}
+T {vcms follower, equal to Mrd, takes the plate charge} 1260 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Cg w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 970 0 1 {name=l81 lab=g}
+C {lab_pin.sym} 0 1030 0 1 {name=l82 lab=gnd}
+T {0.5 pF, keeps vcms kicks off the follower gate} 60 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=Mvb0 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1030 0 1 {name=l83 lab=vb}
+C {lab_pin.sym} 380 1000 0 0 {name=l84 lab=iref}
+C {lab_pin.sym} 420 970 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 420 1000 0 1 {name=l86 lab=vdd}
+T {vb branch, unit 1 of 2} 460 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1000 0 0 {name=Mvb1 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1030 0 1 {name=l87 lab=vb}
+C {lab_pin.sym} 780 1000 0 0 {name=l88 lab=iref}
+C {lab_pin.sym} 820 970 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 820 1000 0 1 {name=l90 lab=vdd}
+T {vb branch, unit 2 of 2} 860 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=Mvbu w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l91 lab=vb}
+C {lab_pin.sym} 1180 1000 0 0 {name=l92 lab=vb}
+C {lab_pin.sym} 1220 1030 0 1 {name=l93 lab=vb_mid}
+C {lab_pin.sym} 1220 1000 0 1 {name=l94 lab=gnd}
+T {vb diode, 1.61 V stack at 0.5 uA} 1260 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=Mvbl w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l95 lab=vb_mid}
+C {lab_pin.sym} -20 1200 0 0 {name=l96 lab=vb_mid}
+C {lab_pin.sym} 20 1230 0 1 {name=l97 lab=gnd}
+C {lab_pin.sym} 20 1200 0 1 {name=l98 lab=gnd}
+T {vb diode, lower} 60 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=Cvb w=36u l=36u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 400 1170 0 1 {name=l99 lab=vb}
+C {lab_pin.sym} 400 1230 0 1 {name=l100 lab=gnd}
+T {2 pF, holds vb against az charge} 460 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=Cvcm w=36u l=36u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 1 {name=l101 lab=vcm}
+C {lab_pin.sym} 800 1230 0 1 {name=l102 lab=gnd}
+T {2 pF on vcm} 860 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=Cvcms w=36u l=36u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 1 {name=l103 lab=vcms}
+C {lab_pin.sym} 1200 1230 0 1 {name=l104 lab=gnd}
+T {2 pF, takes the plates' charge} 1260 1240 0 0 0.2 0.2 {}
 T {Generated by tools/schematics/bias.py from its device list. Make changes there and redraw with make schematics.} -400 -520 0 0 0.3 0.3 {}

@@ -28,26 +28,28 @@ xgate2 l_ph2 ph2 l_clken vddl gnd sg13g2_and2_1
 * ----------------------------------------------------------------------------
 * Level shifters
 * ----------------------------------------------------------------------------
-xls_rst0  vdd vddl gnd l_rst0  rst0  rst0b  lvlshift
-xls_rst1  vdd vddl gnd l_rst1  rst1  rst1b  lvlshift
-xls_sel0  vdd vddl gnd l_sel0  sel0  sel0b  lvlshift
-xls_sel1  vdd vddl gnd l_sel1  sel1  sel1b  lvlshift
-xls_drv0  vdd vddl gnd l_drv0  drv0  drv0b  lvlshift
-xls_drv1  vdd vddl gnd l_drv1  drv1  drv1b  lvlshift
-xls_clr   vdd vddl gnd l_clr   clr   clrb   lvlshift
-xls_az    vdd vddl gnd l_az    az    azb    lvlshift
-xls_hold  vdd vddl gnd l_hold  hold  holdb  lvlshift
-xls_byp   vdd vddl gnd l_byp   byp   bypb   lvlshift
-xls_sout  vdd vddl gnd l_sout  sout  soutb  lvlshift
+* Controls change a few times a row and take the 4-device shifter; the
+* clock phases keep matched out and outb edges.
+xls_rst0  vdd vddl gnd l_rst0  rst0  rst0b  lvlshift_ctl
+xls_rst1  vdd vddl gnd l_rst1  rst1  rst1b  lvlshift_ctl
+xls_sel0  vdd vddl gnd l_sel0  sel0  sel0b  lvlshift_ctl
+xls_sel1  vdd vddl gnd l_sel1  sel1  sel1b  lvlshift_ctl
+xls_drv0  vdd vddl gnd l_drv0  drv0  drv0b  lvlshift_ctl
+xls_drv1  vdd vddl gnd l_drv1  drv1  drv1b  lvlshift_ctl
+xls_clr   vdd vddl gnd l_clr   clr   clrb   lvlshift_ctl
+xls_az    vdd vddl gnd l_az    az    azb    lvlshift_ctl
+xls_hold  vdd vddl gnd l_hold  hold  holdb  lvlshift_ctl
+xls_byp   vdd vddl gnd l_byp   byp   bypb   lvlshift_ctl
+xls_sout  vdd vddl gnd l_sout  sout  soutb  lvlshift_ctl
 xls_ph1   vdd vddl gnd l_ph1   p1    p1b    lvlshift
 xls_ph2   vdd vddl gnd l_ph2   p2    p2b    lvlshift
 
 * ----------------------------------------------------------------------------
 * Analog blocks
 * ----------------------------------------------------------------------------
-xbias    vdd gnd iref vb vcm ib_pri ib_diff ib_gain sense bias
-xdiff    vdd gnd sense diff_out vcm p1 p1b p2 p2b clr clrb ib_diff fb_diff
-xgain    vdd gnd diff_out fb vcm p1 p1b p2 p2b clr clrb ib_gain fb_gain
+xbias    vdd gnd iref vb vcm vcms ib_pri ib_diff ib_gain sense bias
+xdiff    vdd gnd sense diff_out diff_out vcm vcms p1 p1b p2 p2b clr clrb ib_diff fb_diff
+xgain    vdd gnd diff_out fb fb vcm vcms p1 p1b p2 p2b clr clrb ib_gain fb_gain
 xsample  vdd gnd vcmd vref fb vb az azb inp inn cmd_sample
 xprimary vdd gnd inp inn out ib_pri hold holdb primary
 xmux     vdd gnd ain out drive sense pad byp bypb sout soutb testmux

@@ -28,8 +28,19 @@ ain [%vd(clk gnd) %vd(rst_n gnd) %vd(mode1 gnd) %vd(mode0 gnd)
 alogic [d_clk d_rst_n d_mode1 d_mode0
 +       d_rl15 d_rl14 d_rl13 d_rl12 d_rl11 d_rl10 d_rl9 d_rl8
 +       d_rl7 d_rl6 d_rl5 d_rl4 d_rl3 d_rl2 d_rl1 d_rl0]
-+      [d_rst1 d_rst0 d_sel1 d_sel0 d_drv1 d_drv0
-+       d_clr d_az d_hold d_byp d_sout d_clken] sequencer_logic
++      [d_rst1_inv d_rst0_inv d_sel0_inv d_clr_inv d_az_inv d_hold_inv d_clken_inv
++       d_sel1 d_drv1 d_drv0 d_byp d_sout] sequencer_logic
+
+* d_cosim holds every output at 0 until the logic runs, so the outputs that
+* are high in reset come inverted from the wrapper and are turned back here.
+* At the operating point the column therefore rests in its reset state.
+ainv_rst1  d_rst1_inv  d_rst1  sequencer_restore
+ainv_rst0  d_rst0_inv  d_rst0  sequencer_restore
+ainv_sel0  d_sel0_inv  d_sel0  sequencer_restore
+ainv_clr   d_clr_inv   d_clr   sequencer_restore
+ainv_az    d_az_inv    d_az    sequencer_restore
+ainv_hold  d_hold_inv  d_hold  sequencer_restore
+ainv_clken d_clken_inv d_clken sequencer_restore
 
 * ----------------------------------------------------------------------------
 * Outputs at vddl
@@ -46,12 +57,14 @@ aout [d_rst1 d_rst0 d_sel1 d_sel0 d_drv1 d_drv0
 * ----------------------------------------------------------------------------
 
 * The bridges' 1 ns default delays are replaced by the input buffer and
-* the flip-flops' clock-to-output of the stock cells at vddl.
+* the flip-flops' clock-to-output of the stock cells at vddl, shared
+* between the logic and the restoring inverters.
 .model sequencer_in    adc_bridge in_low={vddl/2} in_high={vddl/2}
 +                      rise_delay=50p fall_delay=50p
-.model sequencer_out   dac_bridge out_low=0 out_high={vddl} out_undef=0
-+                      t_rise=2n t_fall=2n
-.model sequencer_logic d_cosim simulation="ivlng" delay=400p
-+                      sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+.model sequencer_out     dac_bridge out_low=0 out_high={vddl} out_undef=0
++                         t_rise=2n t_fall=2n
+.model sequencer_restore d_inverter rise_delay=10p fall_delay=10p
+.model sequencer_logic   d_cosim simulation="ivlng" delay=390p
++                        sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 
 .ends sequencer

@@ -2,6 +2,7 @@
 # measure/bench.py      preset, column run and figures of one bench
 # ============================================================================
 
+import json
 import os
 import re
 import subprocess
@@ -13,12 +14,22 @@ from measure import row, rows, sensor_out, waveform
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
-# Starting level (fraction of full scale) of each pixel, and the run's end
+# Starting level (fraction of full scale) of each bench's pixels
 PRESETS = {"step": 0.01, "overshoot": 0.9, "offset": 1.0, "rows": 0.01}
-STOPS = {"step": 50e-6, "overshoot": 50e-6, "offset": 50e-6, "rows": 105e-6}
+
+# Run lengths: a single row ends just after its drive switch opens at cycle
+# 236, the rows run at the end of row 1. Cycle 0 starts 91 ns into the run.
+CYCLE0_S = 91e-9
+ROW_STOP_S = CYCLE0_S + 237 * row.CLOCK_S
+ROWS_STOP_S = CYCLE0_S + 2 * 256 * row.CLOCK_S
 SENSOR_LEVELS = sensor_out.LEVELS
 SENSE_CAP_F = 0.8e-12
 NGSPICE_MINUTES = 80
+
+# A hand-picked .options line after the corner's, for the convergence run
+OPTIONS_OVERRIDE = "COLUMN_SPICE_OPTIONS"
+
+FALLBACK = "Transient op started"
 
 
 class SimulationFailed(RuntimeError):
@@ -41,6 +52,16 @@ def _header_params(header):
     return [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
 
 
+def check_log(text, deck):
+    """Fail on an ngspice error, a stalled step or an operating point that fell back to a transient."""
+    bad = [line for line in text.splitlines()
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted", line)]
+    if bad:
+        raise SimulationFailed(f"ngspice on {deck} failed ({bad[0].strip()})")
+    if FALLBACK in text:
+        raise SimulationFailed(f"the operating point of {deck} did not converge as DC ('{FALLBACK}' in its log)")
+
+
 def _run(folder, name, lines):
     """Write a deck from lines, run ngspice on it, return its log."""
     deck = folder / f"{name}.sp"
@@ -53,9 +74,9 @@ def _run(folder, name, lines):
         raise SimulationFailed(f"ngspice on {deck.name} ran out of time") from None
     text = done.stdout + done.stderr
     log.write_text(text)
-    bad = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode != 0 or bad:
-        raise SimulationFailed(f"ngspice on {deck.name} failed ({bad[0].strip() if bad else f'exit code {done.returncode}'}); see {log}")
+    if done.returncode != 0:
+        raise SimulationFailed(f"ngspice on {deck.name} failed (exit code {done.returncode}); see {log}")
+    check_log(text, deck.name)
     return text
 
 
@@ -68,32 +89,52 @@ def _value(text, name, deck):
 
 
 def preset(env, level):
-    """Gate and anode voltages of a pixel at the given level, from the preset deck."""
+    """Gate voltage of a pixel at the given level, from the preset deck."""
     lines = [f".include {env['header']}", f".include {env['netlist']}", f".include {BENCHES / 'preset.sp'}",
              *_header_params(env["header"]), f".param preset_level={level}"]
     text = _run(env["dir"], f"preset_{level}", lines)
-    return _value(text, "gate_preset", "the preset deck"), _value(text, "anode_preset", "the preset deck")
+    return _value(text, "gate_preset", "the preset deck")
 
 
-def column(env, bench, name, values):
+def initial_conditions(gate, vdd, sensor=False):
+    """Pixel gates and the held primary at the preset.
+
+    hold floats the primary's second-stage input at the operating point, so
+    its Miller nodes are set with the drive line. In sensor-out the second
+    pixel and the drive line are off. The anodes are left to the operating
+    point: held there as well, the OLED diode stopped it from converging.
+    """
+    drive = vdd if sensor else gate
+    nodes = {
+        "xcolumn.xpixel0.gate": gate, "xcolumn.xpixel1.gate": drive,
+        "xcolumn.drive": drive, "xcolumn.xprimary.g2": drive - 0.59,
+        "xcolumn.xprimary.x": 0.526, "xcolumn.xprimary.xz": 0.526, "xcolumn.xprimary.n1": 0.526,
+    }
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
+
+
+def column(env, deck, name, values, ic):
     """Run a column deck with the preset and the corner's parameters."""
     link = env["dir"] / "$root"
     if not link.exists():
         # d_cosim lower-cases its sim_args and does not expand $ROOT, so the
         # path "$root/build/rtl/sequencer.vvp" is made to resolve from here.
         link.symlink_to(ROOT)
-    lines = [f".include {env['header']}", f".include {env['netlist']}", f".include {BENCHES / (bench + '.sp')}",
-             *_header_params(env["header"]), ".param " + " ".join(f"{key}={value:.9g}" for key, value in values.items())]
+    lines = [f".include {env['header']}", f".include {env['netlist']}", f".include {BENCHES / (deck + '.sp')}",
+             *_header_params(env["header"]), ".param " + " ".join(f"{key}={value:.9g}" for key, value in values.items()),
+             ic]
+    override = os.environ.get(OPTIONS_OVERRIDE)
+    if override:
+        lines.append(f".options {override}")
     return _run(env["dir"], name, lines)
 
 
-def whole(data, bench):
-    """The deck stops early where the chain saturates after az; such a run has no level."""
-    end = data["time"][-1]
-    if end < 0.99 * STOPS[bench]:
-        raise SimulationFailed(f"the run stopped at {end * 1e6:.2f} us because fb left 0.3 V to 2.9 V after az "
-                               "(the chain saturated), so the row has no level to measure")
-    return data
+def _print(figures, keys, folder=None):
+    """Print the figures as signoff reads them, and keep them in the run folder."""
+    for key in keys:
+        print(f"{key} = {figures[key]:.6g}")
+    if folder is not None:
+        (Path(folder) / "figures.json").write_text(json.dumps({key: figures[key] for key in keys}, indent=1) + "\n")
 
 
 def main(argv):
@@ -101,16 +142,18 @@ def main(argv):
         raise SystemExit(f"usage: python3 -m measure.bench {'|'.join([*PRESETS, 'sensor_out'])}")
     bench = argv[1]
     env = _environment()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
     eta = float(os.environ.get("SIGNOFF_OLED_ETA", "0.2"))
 
     if bench == "sensor_out":
         currents, slopes = [], []
         for level in SENSOR_LEVELS:
-            gate, anode = preset(env, float(level))
+            gate = preset(env, float(level))
             photocurrent = float(level) * 2e-9
             stop = 250e-6 + 0.2 * SENSE_CAP_F / photocurrent
-            column(env, bench, f"sensor_out_{level}", {"gate_preset": gate, "anode_preset": anode, "sensor_stop": stop})
+            column(env, "sensor_out", f"sensor_out_{level}", {"sensor_stop": stop},
+                   initial_conditions(gate, vdd, sensor=True))
             data = waveform.read_wrdata(env["dir"] / "sensor_out.txt", ["pad", "light", "rst"])
             slope, light = sensor_out.ramp_slope(data, vddl)
             currents.append(eta * light * 1e-9)
@@ -119,20 +162,25 @@ def main(argv):
         print(f"linearity_pct = {sensor_out.line_residual_pct(currents, slopes):.4f}")
         return 0
 
-    gate, anode = preset(env, PRESETS[bench])
+    gate = preset(env, PRESETS[bench])
     print(f"gate_preset_v = {gate:.6g}")
-    column(env, bench, bench, {"gate_preset": gate, "anode_preset": anode})
+    ic = initial_conditions(gate, vdd)
     if bench == "rows":
-        data = whole(waveform.read_wrdata(env["dir"] / "rows.txt", ["sense", "light0", "light1", "drv0", "drv1"]), bench)
+        column(env, "rows", "rows", {"run_stop": ROWS_STOP_S}, ic)
+        data = waveform.read_wrdata(env["dir"] / "rows.txt", rows.NAMES)
         for index, (error, held) in enumerate(rows.held_errors(data, vddl)):
             print(f"held{index}_pct = {held:.4f}")
             print(f"error_pct = {abs(error):.4f}")
+        print(f"line_step_mv = {rows.line_step_mv(data, vddl):.4f}")
+        print(f"fb_at_az_v = {rows.fb_at_az_v(data, vddl):.4f}")
+        start, _ = row.timing(data, vddl, drive="drv0")
+        _print(row.quiet_nodes(data, start, data["time"][-1]), row.QUIET)
         return 0
+
     command, preset_pct, printed = row.BENCHES[bench]
-    data = whole(waveform.read_wrdata(env["dir"] / f"{bench}.txt", row.NAMES), bench)
-    found = row.figures(data, vddl, command, preset_pct)
-    for key in printed:
-        print(f"{key} = {found[key]:.6g}")
+    column(env, "row", bench, {"run_stop": ROW_STOP_S}, ic)
+    data = waveform.read_wrdata(env["dir"] / "row.txt", row.NAMES)
+    _print(row.figures(data, vddl, command, preset_pct), printed, env["dir"])
     if bench == "step":
         print("idd_ua not printed: the sequencer's power report of the flow is not built", file=sys.stderr)
     return 0

@@ -7,28 +7,50 @@ import numpy as np
 from measure import level, waveform
 
 CLOCK_S = 200e-9
-RAMP_CYCLE = 12
+AZ_OFF_CYCLE = 22
+RAMP_CYCLE = 24
+LOOP_CYCLE = 27
 TRACK_WIDTH_S = 1e-6
 TRACK_STEP_S = 0.2e-6
 BAND_PCT = 1.0
-NAMES = ["sense", "light", "sel", "drv", "idd", "iddl"]
+NAMES = ["sense", "light", "az", "drv", "idd", "iddl", "vcm", "vb", "fb"]
 
 
-def timing(data, vddl):
+def cycle_zero(data, vddl):
+    """Start of each row's cycle 0, counted back from its az opening."""
+    az_off = waveform.edges(data["time"], data["az"], vddl / 2, rising=False)
+    if az_off.size == 0:
+        raise ValueError("az never opens")
+    return az_off - AZ_OFF_CYCLE * CLOCK_S
+
+
+def timing(data, vddl, drive="drv"):
     """(cycle 0, drive-switch opening) of the first row."""
-    starts = waveform.edges(data["time"], data["sel"], vddl / 2, rising=True)
-    if starts.size == 0:
-        raise ValueError("the row is never selected")
-    opens = waveform.edges(data["time"], data["drv"], vddl / 2, rising=False)
-    opens = opens[opens > starts[0]]
+    start = cycle_zero(data, vddl)[0]
+    opens = waveform.edges(data["time"], data[drive], vddl / 2, rising=False)
+    opens = opens[opens > start]
     if opens.size == 0:
         raise ValueError("the drive switch never opens after cycle 0")
-    return starts[0], opens[0]
+    return start, opens[0]
 
 
 def track(data, start, stop):
     """Sensed level in % FS over sliding windows from the sense ramp's start."""
     return waveform.sliding_slope(data["time"], data["sense"], start, stop, TRACK_WIDTH_S, TRACK_STEP_S)
+
+
+def largest_slope_uv_per_us(data, name, start, stop):
+    """Largest slope of a quiet node over the tracking windows, in uV/us."""
+    _, slopes = waveform.sliding_slope(data["time"], data[name], start, stop, TRACK_WIDTH_S, TRACK_STEP_S)
+    return float(np.max(np.abs(slopes)))
+
+
+def quiet_nodes(data, start, end):
+    """vcm, vb and the sense line at the start of cycle 0 and at the end of the row."""
+    found = {}
+    for name in ("vcm", "vb", "sense"):
+        found[f"{name}_cycle0_v"], found[f"{name}_end_v"] = np.interp([start, end], data["time"], data[name])
+    return found
 
 
 def figures(data, vddl, command_pct, preset_pct):
@@ -52,11 +74,16 @@ def figures(data, vddl, command_pct, preset_pct):
         "overshoot_pct": waveform.overshoot_pct(levels, preset_pct, final),
         "error_mv": (command_pct - final) * level.SPAN_V * 10.0,
         "idd_analog_ua": idd * 1e6,
+        "vcm_slope_uv_per_us": largest_slope_uv_per_us(data, "vcm", cycle0 + LOOP_CYCLE * CLOCK_S, opens),
+        **quiet_nodes(data, cycle0, data["time"][-1]),
     }
 
 
+QUIET = ["vcm_cycle0_v", "vcm_end_v", "vb_cycle0_v", "vb_end_v", "sense_cycle0_v", "sense_end_v"]
+
 BENCHES = {
-    "step":      (100.0, 1.0,  ["static_error_pct", "settle_us", "idd_analog_ua", "level_pct"]),
-    "overshoot": (100.0, 90.0, ["overshoot_pct", "level_pct"]),
-    "offset":    (100.0, 100.0, ["error_mv", "level_pct"]),
+    "step":      (100.0, 1.0,   ["static_error_pct", "settle_us", "idd_analog_ua", "level_pct",
+                                 "vcm_slope_uv_per_us", *QUIET]),
+    "overshoot": (100.0, 90.0,  ["overshoot_pct", "level_pct", *QUIET]),
+    "offset":    (100.0, 100.0, ["error_mv", "level_pct", *QUIET]),
 }

@@ -2,20 +2,27 @@
 # tests/test_bench.py   bench runner pieces that need no simulator
 # ============================================================================
 
-import numpy as np
 import pytest
 
 from measure import bench
 
 
-def test_whole_run_passes_and_short_run_fails():
-    full = {"time": np.linspace(0, 50e-6, 11)}
-    assert bench.whole(full, "step") is full
-    with pytest.raises(bench.SimulationFailed, match="stopped at 4.20 us"):
-        bench.whole({"time": np.linspace(0, 4.2e-6, 11)}, "step")
-    # the rows run is longer, so a step-length record is short for it
-    with pytest.raises(bench.SimulationFailed):
-        bench.whole(full, "rows")
+def test_log_with_transient_operating_point_fails():
+    good = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    bench.check_log(good, "row.sp")
+    with pytest.raises(bench.SimulationFailed, match="did not converge as DC"):
+        bench.check_log(good + "Warning: source stepping failed\nNote: Transient op started\n", "row.sp")
+    with pytest.raises(bench.SimulationFailed, match="Timestep too small"):
+        bench.check_log("doAnalyses: TRAN:  Timestep too small; trouble with node x\n", "row.sp")
+
+
+def test_initial_conditions_hold_the_preset():
+    line = bench.initial_conditions(2.9, 3.3)
+    assert line.startswith(".ic ")
+    assert "v(xcolumn.xpixel0.gate)=2.9 " in line and "v(xcolumn.drive)=2.9 " in line
+    assert "anode" not in line
+    sensor = bench.initial_conditions(2.9, 3.3, sensor=True)
+    assert "v(xcolumn.xpixel1.gate)=3.3 " in sensor and "v(xcolumn.drive)=3.3 " in sensor
 
 
 def test_printed_value_is_the_last_and_missing_fails():

@@ -9,7 +9,7 @@ from measure import level, row, rows, sensor_out
 
 VDDL = 1.2
 CYCLE0 = 2e-6
-CLOSE = CYCLE0 + 15 * row.CLOCK_S
+CLOSE = CYCLE0 + row.LOOP_CYCLE * row.CLOCK_S
 OPENS = CYCLE0 + 236 * row.CLOCK_S
 
 
@@ -22,11 +22,13 @@ def synthetic(tau, start_pct=1.0, final_pct=100.0, stop=50e-6, points=25001, rin
     ramp = time >= CYCLE0 + row.RAMP_CYCLE * row.CLOCK_S
     slope = np.where(ramp, -light_pct / 100 * level.SPAN_V / level.TRANSFER_S, 0.0)
     sense = 2.5 + np.concatenate([[0], np.cumsum(0.5 * (slope[1:] + slope[:-1]) * np.diff(time))])
-    sel = np.where(time >= CYCLE0, VDDL, 0.0)
+    az = np.where(time < CYCLE0 + row.AZ_OFF_CYCLE * row.CLOCK_S, VDDL, 0.0)
     drv = np.where((time >= CLOSE) & (time < OPENS), VDDL, 0.0)
     idd = np.full_like(time, -7e-6)
     iddl = np.full_like(time, -1e-6)
-    return {"time": time, "sense": sense, "light": light_pct / 50, "sel": sel, "drv": drv, "idd": idd, "iddl": iddl}
+    quiet = np.full_like(time, 1.8)
+    return {"time": time, "sense": sense, "light": light_pct / 50, "az": az, "drv": drv, "idd": idd, "iddl": iddl,
+            "vcm": quiet, "vb": quiet - 0.2, "fb": quiet}
 
 
 def test_settling_and_static_error():
@@ -38,9 +40,10 @@ def test_settling_and_static_error():
 
 
 def test_settling_catches_a_factor_of_two():
-    fast = row.figures(synthetic(3e-6), VDDL, 100.0, 1.0)["settle_us"]
-    slow = row.figures(synthetic(6e-6), VDDL, 100.0, 1.0)["settle_us"]
-    assert slow - fast == pytest.approx(3 * np.log(99), abs=0.6)
+    # the slower record still settles to 0.1% before the static-error window
+    fast = row.figures(synthetic(2.5e-6), VDDL, 100.0, 1.0)["settle_us"]
+    slow = row.figures(synthetic(5e-6), VDDL, 100.0, 1.0)["settle_us"]
+    assert slow - fast == pytest.approx(2.5 * np.log(99), abs=0.6)
 
 
 def test_static_error_sign_and_offset():
@@ -59,11 +62,59 @@ def test_overshoot_of_ringing_step():
     assert calm["overshoot_pct"] < 1.0
 
 
-def test_row_never_selected_fails():
+def test_row_without_az_fails():
     data = synthetic(3e-6)
-    data["sel"] = np.zeros_like(data["time"])
+    data["az"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError):
         row.figures(data, VDDL, 100.0, 1.0)
+
+
+def test_cycle_zero_counts_back_from_az():
+    assert row.cycle_zero(synthetic(3e-6), VDDL)[0] == pytest.approx(CYCLE0, abs=1e-9)
+
+
+def test_vcm_slope_after_the_loop_closes():
+    data = synthetic(3e-6)
+    # 20 uV/us drift from cycle 15 on, a larger step before it that must not count
+    data["vcm"] = 1.8 + np.where(data["time"] < CLOSE, 0.05, 20.0 * (data["time"] - CLOSE))
+    assert row.figures(data, VDDL, 100.0, 1.0)["vcm_slope_uv_per_us"] == pytest.approx(20.0, rel=0.01)
+    data["vcm"] = 1.8 - 20.0 * data["time"]
+    assert row.figures(data, VDDL, 100.0, 1.0)["vcm_slope_uv_per_us"] == pytest.approx(20.0, rel=0.01)
+
+
+def test_quiet_nodes_at_cycle_zero_and_end():
+    data = synthetic(3e-6)
+    data["vb"] = 1.6 + 1e3 * data["time"]
+    found = row.quiet_nodes(data, CYCLE0, data["time"][-1])
+    assert found["vb_cycle0_v"] == pytest.approx(1.6 + 1e3 * CYCLE0)
+    assert found["vb_end_v"] == pytest.approx(1.6 + 1e3 * data["time"][-1])
+    assert found["vcm_end_v"] == pytest.approx(1.8)
+
+
+def two_rows(step_v=0.03, fb_offsets=(0.1, -0.25)):
+    """Rows bench record: sel passes to row 1 at 256 cycles with a line step, fb offset at each az."""
+    time = np.linspace(0, 105e-6, 52501)
+    second = CYCLE0 + 256 * row.CLOCK_S
+    sel1 = np.where(time >= second, VDDL, 0.0)
+    sense = 2.2 + np.where((time >= second) & (time < second + 0.3e-6), step_v, 0.0)
+    az_ends = [CYCLE0 + row.AZ_OFF_CYCLE * row.CLOCK_S, second + row.AZ_OFF_CYCLE * row.CLOCK_S]
+    az = np.where((time < az_ends[0]) | ((time >= second) & (time < az_ends[1])), VDDL, 0.0)
+    fb = 1.8 + np.where(time < second, fb_offsets[0], fb_offsets[1])
+    return {"time": time, "sense": sense, "sel1": sel1, "az": az, "fb": fb, "vcm": np.full_like(time, 1.8)}
+
+
+def test_line_step_at_sel():
+    assert rows.line_step_mv(two_rows(step_v=0.03), VDDL) == pytest.approx(30.0, rel=1e-6)
+    assert rows.line_step_mv(two_rows(step_v=-0.06), VDDL) == pytest.approx(60.0, rel=1e-6)
+    data = two_rows()
+    data["sel1"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        rows.line_step_mv(data, VDDL)
+
+
+def test_fb_at_az_takes_the_worse_row():
+    assert rows.fb_at_az_v(two_rows(fb_offsets=(0.1, -0.25)), VDDL) == pytest.approx(0.25)
+    assert rows.fb_at_az_v(two_rows(fb_offsets=(-0.25, 0.1)), VDDL) == pytest.approx(0.25)
 
 
 def test_held_error_scales_with_light_after_opening():

@@ -2,8 +2,8 @@
 * column_bench.spice  sources, OLEDs and photodiodes of the column benches
 * ============================================================================
 * Included by every column bench. The deck sets oled_pole, oled_eta, rowlen,
-* clock_period, the mode levels and the command source; the preset comes as
-* gate_preset and anode_preset from the preset deck of the same run.
+* clock_period, the mode levels and the command source; measure/bench.py
+* adds the preset as initial conditions.
 
 .include ../../circuit/column.spice
 .include oled.spice
@@ -28,7 +28,8 @@ xiref  iref 0 iref
 * ----------------------------------------------------------------------------
 * Logic inputs and analog levels, each through 1 kOhm
 * ----------------------------------------------------------------------------
-vrst_n  rst_n_source 0 pwl(0 0 400n 0 402n {vddl})
+* released in phase 2, so the phase 1 edge at 291 ns starts cycle 1
+vrst_n  rst_n_source 0 pwl(0 0 230n 0 232n {vddl})
 rrst_n  rst_n_source rst_n 1k
 vmode0  mode0_source 0 {mode0_level}
 rmode0  mode0_source mode0 1k

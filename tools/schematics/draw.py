@@ -10,6 +10,7 @@ import bias
 import cmd_sample
 import feedback
 import lvlshift
+import lvlshift_ctl
 import pixel
 import primary
 import testmux
@@ -24,6 +25,7 @@ CELLS = {
     "fb_diff":    feedback.draw_diff,
     "fb_gain":    feedback.draw_gain,
     "lvlshift":   lvlshift.draw,
+    "lvlshift_ctl": lvlshift_ctl.draw,
 }
 
 CELL_FOLDER = Path(__file__).resolve().parents[2] / "cells"

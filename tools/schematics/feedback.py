@@ -17,12 +17,14 @@ OPAMP_PORTS = [
 ]
 
 CHAIN_PORTS = [
-    ("iopin", "vdd"), ("iopin", "gnd"), ("ipin", "in"), ("opin", "out"), ("ipin", "vcm"),
+    ("iopin", "vdd"), ("iopin", "gnd"), ("ipin", "in"), ("opin", "out"), ("ipin", "ret"), ("ipin", "vcm"),
+    ("ipin", "vcms"),
     ("ipin", "ph1"), ("ipin", "ph1b"), ("ipin", "ph2"), ("ipin", "ph2b"), ("ipin", "clr"),
     ("ipin", "clrb"), ("ipin", "ibias"),
 ]
 
-AMPLIFIER = ("fb_opamp", "xamp", "vdd gnd vcm s out ibias", "", "fb_opamp, inverting, never in open loop")
+AMPLIFIER = ("fb_opamp", "xamp", "vdd gnd vcm s out ibias", "",
+             "fb_opamp, never in open loop; out and ret are joined above, so the loop can be broken there")
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -119,14 +121,14 @@ def draw_opamp():
 
 DIFF_DEVICES = [
     cap(600, 100, "Cd", "s in", C_D, "C_d 2 pF: tau_d = C_d/(f C_sc) = 10 us at 5 MHz"),
-    cap(1000, 100, "Cf", "s out", C_F, "C_f 80 fF: pole 400 kHz, keeps the averaged loop above 60 deg"),
+    cap(1000, 100, "Cf", "s ret", C_F, "C_f 80 fF: pole 400 kHz, keeps the averaged loop above 60 deg"),
     cap(1400, 100, "Csc", "a b", C_SC, "C_sc 40 fF switched resistor, 5 MOhm at 5 MHz"),
-    cap(1800, 100, "Cv", "vcm gnd", 1000.0, "1 pF local hold of vcm against reset charge"),
+    cap(1800, 100, "Cv", "vcms gnd", 1000.0, "1 pF local hold of vcms against plate charge"),
     *gate("S1", 0, 400, "s", "a", "ph1", "ph1b", "ph1: C_sc onto the summing node, 0.6/0.45 for small charge"),
-    *gate("S2", 600, 400, "b", "out", "ph1", "ph1b", "ph1: C_sc onto the output"),
-    *gate("S3", 1200, 400, "a", "vcm", "ph2", "ph2b", "ph2: C_sc plate to vcm"),
-    *gate("S4", 1800, 400, "b", "vcm", "ph2", "ph2b", "ph2: C_sc plate to vcm"),
-    *gate("S5", 0, 750, "s", "out", "clr", "clrb", "clr: shorts C_f after each row"),
+    *gate("S2", 600, 400, "b", "ret", "ph1", "ph1b", "ph1: C_sc onto the output"),
+    *gate("S3", 1200, 400, "a", "vcms", "ph2", "ph2b", "ph2: C_sc plate to vcms, off the quiet vcm"),
+    *gate("S4", 1800, 400, "b", "vcms", "ph2", "ph2b", "ph2: C_sc plate to vcms"),
+    *gate("S5", 0, 750, "s", "ret", "clr", "clrb", "clr: shorts C_f after each row"),
     *dummy("D1", 600, 750, "s", "ph1", "ph1b", "half-size dummies of S1 on the summing node"),
     *dummy("D5", 1200, 750, "s", "clr", "clrb", "half-size dummies of S5 on the summing node"),
 ]
@@ -168,18 +170,18 @@ GAIN_DEVICES = [
     cap(600, 100, "C1", "d c", GAIN * C_2, "C1 140 fF = 28 C2: sets the DC gain"),
     cap(1000, 100, "C2", "e f", C_2, "C2 5 fF: small, so C1 loads fb_diff little"),
     cap(1400, 100, "P1", "s in", C_P, "P1 = P2: unity gain at the clock"),
-    cap(1800, 100, "P2", "s out", C_P, "P2 13.3 fF: roll-off at f C2/(2 pi P2) = 300 kHz"),
+    cap(1800, 100, "P2", "s ret", C_P, "P2 13.3 fF: roll-off at f C2/(2 pi P2) = 300 kHz"),
     cap(2200, 100, "Cg", "s gnd", 400.0, "400 fF on the summing node: feedback factor under 1/29 in both phases"),
-    cap(2600, 100, "Cv", "vcm gnd", 1000.0, "1 pF local hold of vcm against reset charge"),
+    cap(2600, 100, "Cv", "vcms gnd", 1000.0, "1 pF local hold of vcms against plate charge"),
     *gate("S1", 0, 400, "in", "c", "ph1", "ph1b", "ph1: C1 onto the input"),
     *gate("S2", 600, 400, "d", "s", "ph1", "ph1b", "ph1: C1 onto the summing node"),
-    *gate("S3", 1200, 400, "c", "vcm", "ph2", "ph2b", "ph2: C1 plate to vcm"),
-    *gate("S4", 1800, 400, "d", "vcm", "ph2", "ph2b", "ph2: C1 plate to vcm"),
+    *gate("S3", 1200, 400, "c", "vcms", "ph2", "ph2b", "ph2: C1 plate to vcms, off the quiet vcm"),
+    *gate("S4", 1800, 400, "d", "vcms", "ph2", "ph2b", "ph2: C1 plate to vcms"),
     *gate("S5", 0, 750, "s", "e", "ph1", "ph1b", "ph1: C2 onto the summing node"),
-    *gate("S6", 600, 750, "f", "out", "ph1", "ph1b", "ph1: C2 onto the output"),
-    *gate("S7", 1200, 750, "e", "vcm", "ph2", "ph2b", "ph2: C2 plate to vcm"),
-    *gate("S8", 1800, 750, "f", "vcm", "ph2", "ph2b", "ph2: C2 plate to vcm"),
-    *gate("S9", 0, 1100, "s", "out", "clr", "clrb", "clr: shorts P2 after each row"),
+    *gate("S6", 600, 750, "f", "ret", "ph1", "ph1b", "ph1: C2 onto the output"),
+    *gate("S7", 1200, 750, "e", "vcms", "ph2", "ph2b", "ph2: C2 plate to vcms"),
+    *gate("S8", 1800, 750, "f", "vcms", "ph2", "ph2b", "ph2: C2 plate to vcms"),
+    *gate("S9", 0, 1100, "s", "ret", "clr", "clrb", "clr: shorts P2 after each row"),
     *dummy("D2", 600, 1100, "s", "ph1", "ph1b", "half-size dummies of S2 on the summing node"),
     *dummy("D5", 1200, 1100, "s", "ph1", "ph1b", "half-size dummies of S5 on the summing node"),
     *dummy("D9", 1800, 1100, "s", "clr", "clrb", "half-size dummies of S9 on the summing node"),

@@ -1,5 +1,5 @@
 # ============================================================================
-# lvlshift.py         device list of the level shifter
+# lvlshift.py         device list of the clock level shifter
 # ============================================================================
 
 from sheet import Sheet
@@ -10,19 +10,15 @@ PORTS = [
 ]
 
 DEVICES = [
-    # x    y     kind       name      nets                size              reason
-    (0,    0,    "lv_nmos", "Mlvn",   "inb in gnd gnd",   "w=0.3u l=0.13u", "input inverter, shortest L leaks least (halo implant)"),
-    (0,    -200, "lv_pmos", "Mlvp",   "inb in vddl vddl", "w=0.6u l=0.5u",  "long L for low leakage, drives 2.5 fF"),
-    (500,  0,    "nmos",    "Mpulla", "a in gnd gnd",     "w=2u l=0.45u",   "3x the width that meets 20 ns at ss, 0 C, 1.08 V"),
-    (900,  0,    "nmos",    "Mpullb", "b inb gnd gnd",    "w=2u l=0.45u",   "matches Mpulla, symmetric latch"),
-    (500,  -200, "pmos",    "Mkeepa", "a b vdd vdd",      "w=0.3u l=1u",    "weak and long, loses to a 1.08 V gate drive"),
-    (900,  -200, "pmos",    "Mkeepb", "b a vdd vdd",      "w=0.3u l=1u",    "matches Mkeepa"),
-    (1400, 0,    "nmos",    "Moutn",  "out a gnd gnd",    "w=0.3u l=0.45u", "1 ns edges into 50 fF"),
-    (1400, -200, "pmos",    "Moutp",  "out a vdd vdd",    "w=0.7u l=0.4u",  "rise equal to fall of Moutn"),
-    (1800, 0,    "nmos",    "Mmidn",  "mid a gnd gnd",    "w=0.3u l=0.45u", "as Moutn, same threshold so outb tracks out"),
-    (1800, -200, "pmos",    "Mmidp",  "mid a vdd vdd",    "w=0.7u l=0.4u",  "as Moutp"),
-    (2200, 0,    "nmos",    "Moutbn", "outb mid gnd gnd", "w=0.3u l=0.45u", "as Moutn, equal out and outb edges"),
-    (2200, -200, "pmos",    "Moutbp", "outb mid vdd vdd", "w=0.7u l=0.4u",  "as Moutp"),
+    # x    y     kind    name      nets               size              reason
+    (500,  0,    "nmos", "Mpulla", "a in gnd gnd",    "w=4u l=0.45u",   "3x the width that meets 20 ns at ss, 0 C, 1.08 V"),
+    (900,  0,    "nmos", "Mpullb", "b vddl in gnd",   "w=4u l=0.45u",   "in on the source replaces the lv inverter, gate on vddl keeps in below vddl"),
+    (500,  -200, "pmos", "Mkeepa", "a b vdd vdd",     "w=0.3u l=0.45u", "short so the rising latch node lags by under 0.3 ns"),
+    (900,  -200, "pmos", "Mkeepb", "b a vdd vdd",     "w=0.3u l=0.45u", "matches Mkeepa"),
+    (1400, 0,    "nmos", "Moutn",  "out a gnd gnd",   "w=0.3u l=0.45u", "1 ns edges into 50 fF"),
+    (1400, -200, "pmos", "Moutp",  "out a vdd vdd",   "w=0.7u l=0.4u",  "rise equal to fall of Moutn"),
+    (1800, 0,    "nmos", "Moutbn", "outb b gnd gnd",  "w=0.3u l=0.45u", "as Moutn on the other latch node, equal out and outb edges"),
+    (1800, -200, "pmos", "Moutbp", "outb b vdd vdd",  "w=0.7u l=0.4u",  "as Moutp"),
 ]
 
 
