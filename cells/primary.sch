@@ -246,24 +246,24 @@ C {lab_pin.sym} 860 1320 0 0 {name=l154 lab=d1}
 C {lab_pin.sym} 900 1350 0 1 {name=l155 lab=gnd}
 C {lab_pin.sym} 900 1320 0 1 {name=l156 lab=gnd}
 T {side 1 copy at 1/2, excess detector} 930 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 1320 0 0 {name=Mdzth1 w=2u l=6.75u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 1320 0 0 {name=Mdzth1 w=2u l=4.9u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 1350 0 1 {name=l157 lab=t1}
 C {lab_pin.sym} 1300 1320 0 0 {name=l158 lab=pb}
 C {lab_pin.sym} 1340 1290 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 1340 1320 0 1 {name=l160 lab=vdd}
-T {threshold 0.65 of the tail at 1/2 scale} 1370 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1320 0 0 {name=Mdzth2a w=2u l=6.2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {threshold 0.9 of the tail at 1/2 scale: boost above 9% FS of error} 1370 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1320 0 0 {name=Mdzth2a w=2u l=21.7u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1350 0 1 {name=l161 lab=t2a}
 C {lab_pin.sym} 1740 1320 0 0 {name=l162 lab=pb}
 C {lab_pin.sym} 1780 1290 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 1780 1320 0 1 {name=l164 lab=vdd}
-T {threshold 0.35 of the tail at 1/2 scale} 1810 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1320 0 0 {name=Mdzth2b w=2u l=6.2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {threshold 0.1 of the tail at 1/2 scale} 1810 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1320 0 0 {name=Mdzth2b w=2u l=21.7u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1350 0 1 {name=l165 lab=t2}
 C {lab_pin.sym} 2180 1320 0 0 {name=l166 lab=pb}
 C {lab_pin.sym} 2220 1290 0 1 {name=l167 lab=t2a}
 C {lab_pin.sym} 2220 1320 0 1 {name=l168 lab=vdd}
-T {threshold 0.35, series half} 2250 1360 0 0 0.2 0.2 {}
+T {threshold 0.1, series half} 2250 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1540 0 0 {name=Mdzd1 w=4u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l169 lab=t1}
 C {lab_pin.sym} -20 1540 0 0 {name=l170 lab=t1}

@@ -6,9 +6,10 @@ design_review.rst     review findings of the column plan and their cover
 -----------
 
 The plan was reviewed before design, and a second reading of it brought four
-more cases (S1 to S4). Each finding is listed below with its severity, the fix
-taken and the run that covers it. A finding whose test does not exist yet
-points at the pending row that stands in for it.
+more cases (S1 to S4). The waveforms of the first column on transistors gave
+L1 to L7, and the work on them gave M1 to M3. Each finding is listed below with
+its severity, the fix taken and the run that covers it. A finding whose test
+does not exist yet points at the pending row that stands in for it.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +139,59 @@ points at the pending row that stands in for it.
      - minor
      - The command is row data; settling counts from cycle 0.
      - step bench
+   * - L1
+     - The column had no DC operating point, so ngspice fell back to a
+       transient one that left vcm at 1.32 V and lost the drive-line preset.
+     - serious
+     - While rst_n is low the sequencer holds clr, az, hold and every rst
+       closed and row 0 on the sense line. d_cosim gives 0 at the operating
+       point, so the reset-high outputs pass inverted through the
+       co-simulation wrapper. The bench clock starts in phase 2.
+     - every column bench fails on 'Transient op started' in its log and
+       prints vcm, vb and the sense line at cycle 0 and at the row's end
+   * - L2
+     - vcm from a 1.8 MOhm string with a 7 us time constant, and switched
+       plate charge on it.
+     - serious
+     - vcm and vcms from PMOS followers of one replica (about 95 kOhm at tt);
+       only the op-amps' (+) inputs are on vcm, the plates on vcms.
+     - step bench, vcm_slope_uv_per_us (project row, 17 uV/us)
+   * - L3
+     - The sense line floated between rows and came back by 1.4 V at sel.
+     - serious
+     - The leaving row's rst closes at rowlen - 6 while its sel holds the
+       line, and sel passes from row to row at cycle 0.
+     - rows bench, line_step_mv (project row, 50 mV) and fb_at_az_v (project
+       row, 0.3 V)
+   * - L4
+     - fb_diff must absorb what is left of the line step before clr opens.
+     - moderate
+     - With L3 the step at sel is the followers' difference.
+     - rows bench at tt; the slow corner is run with the corner work
+   * - L5
+     - 27 s of CPU per simulated us, past CI's time.
+     - serious
+     - xtrtol=7, a DC operating point, 4-device control level shifters and
+       8-device clock shifters, runs ending at their windows; the solver
+       options are chosen by ``make convergence``.
+     - CPU table of the README, ``make convergence``, CI's time
+   * - L6
+     - The stab bench copied the chain stages by hand.
+     - moderate
+     - fb_diff and fb_gain bring out their op-amp's output (out) apart from
+       the feedback return (ret), joined in the column, and the stab bench
+       breaks the loop between them in the cells themselves.
+     - stab bench at every corner
+   * - L7
+     - The schematics are device grids drawn by a Python writer.
+     - moderate
+     - Not taken up here; the cells become hand-kept schematics with the
+       datasheet.
+     - still open, pending row schematics_hand_drawn
+   * - M1
+     - After clr opens at cycle 4 the chain needs about 3.6 us to reach its
+       running dark level, so az at cycle 10 stored fb 0.1 V to 0.2 V off
+       and the step settled at 80%.
+     - serious
+     - az opens at cycle 22, rst at 24 and drv closes at 27.
+     - step and rows benches at tt (failures, item 13)

@@ -43,18 +43,18 @@ Each entry gives what failed, its cause and its fix.
    the gate and anode voltages to the column run as parameters.
 
 6. The feedback chain saturates after clr
-   In the column, fb_diff's output leaves vcm by 0.5 V to 1 V within 1 us of
-   clr opening and settles only after about 5 us, so fb is at or near a rail
-   when az samples it at cycle 10 and the loop drives the light away from the
-   command (31.5% instead of 100% at the end of the step row at tt). The
-   output stage sinks only its 1 uA bias into the 2 pF of C_d, and a residue
-   of the summing node at clr off is amplified by (C_d + C_f)/C_f = 26. With
-   the chain started at vcm and a second switch holding the summing node at
-   vcm during clr, fb_diff still sat 70 mV below vcm after 8 us, which fb_gain
-   multiplies by 28. The size of that offset matches the charge of one
-   0.6 um switch divided by C_sc (40 fF), so injection into the summing node
-   is the suspected cause; this was not confirmed. Not fixed: the column
-   benches stop a run once fb leaves 0.3 V to 2.9 V after az.
+   In the first column, fb sat at a rail when az sampled it at cycle 10 and
+   the light ended at 31.5% instead of 100% on the step run at tt. This item
+   first blamed the output stage of fb_opamp and switch injection into C_sc.
+   The runs of the repaired column show three other causes, acting together.
+   The column had no DC operating point, so ngspice fell back to a transient
+   one that left vcm at 1.32 V, and vcm then climbed through the row (item
+   9). vcm came from a 1.8 MOhm string with a 7 us time constant, which the
+   differentiator read as light (item 12). The sense line floated for six
+   cycles between rows and came back by 1.4 V at sel. With the reset state at
+   the operating point, vcm from a follower and sel held through the row
+   change, the step run at tt kept vcm within 0.1 mV of 1.801 V over the row
+   and fb within the chain's range. The remaining error at az is item 13.
 
 7. Simulation cost eight times the plan's
    The column costs about 25 s of CPU per simulated us, against the 3 s that
@@ -74,3 +74,44 @@ Each entry gives what failed, its cause and its fix.
    rail to rail after clr opened (item 6): the summing node of fb_diff moved
    by up to 75 mV while the sense line settled, and fb_gain multiplied the
    residue by 28.
+
+9. The sequencer gave no reset state at the operating point
+   d_cosim drives every output to 0 until the logic first runs, so at the
+   operating point clr, az, hold and rst were open whatever the RTL's reset
+   said, and the column's summing nodes and sampling plates floated. The
+   outputs that are high in reset now leave the co-simulation wrapper
+   (circuit/sequencer_cosim.sv) inverted and are inverted back by XSPICE
+   gates, and the RTL forces its reset state through gates after the
+   registers while rst_n is low. The column's operating point then converges
+   as DC at tt in about 5 s.
+
+10. Both clock phases low at t = 0
+    With both phases low at the operating point, every switched-capacitor
+    plate floated, and the DC solution still failed with the reset state in
+    place. The bench clock now starts in phase 2, so each plate sits on vcms
+    or on a summing node.
+
+11. An initial condition on the OLED anode stopped the operating point
+    Holding both the pixel gate and the OLED anode at their preset values
+    made Newton fail with 'trouble with d.xoled0.doled'. The anode is now
+    left to the operating point, which the gate and the OLED diode set.
+
+12. vcm from a diode stack was above 150 kOhm
+    Two stacked hv NMOS diodes at 0.5 to 1 uA measured 230 kOhm to 530 kOhm,
+    because the hv devices run in moderate inversion at these currents, and
+    a three-diode stack sat at 2.3 V to 2.9 V. vcm now comes from a PMOS
+    follower in its own well, copied from a replica diode on a two-diode gate
+    stack (1.800 V and about 95 kOhm at tt), and the switched plates take
+    vcms from a second follower on the same gate. An NMOS follower was tried
+    first and ran out of headroom at ss, 0 C and 3.0 V (gate at 2.999 V).
+
+13. fb stored at az before the chain reached its dark level
+    With the column starting from DC, the step run at tt still settled at 80%
+    instead of 100%. When clr opens at cycle 4, fb_diff's output steps by
+    about 5 mV and settles in about 2 us to its running dark level near -5 mV,
+    and fb_gain follows with a time constant near 0.8 us. At cycle 10 fb was
+    still 0.1 V to 0.2 V from its running dark value, az stored that, and the
+    loop regulated the light 20% low. Resizing the dummy of the C_sc switch on
+    the summing node did not move the dark level. Dark runs held to cycle 40
+    showed fb within a few mV of its final value from cycle 19 to 22, so az
+    now opens at cycle 22, rst at 24 and drv closes at 27.

@@ -17,6 +17,7 @@ K_AVG = 0.9926
 TRANSFER_S = TAU_D_S * GAIN * K_AVG
 SPAN_V = 1.0
 WINDOW_S = 5e-6
+CLOCK_S = 200e-9
 
 
 def level_pct(sense_slope, transfer_s=TRANSFER_S):
@@ -27,7 +28,7 @@ def level_pct(sense_slope, transfer_s=TRANSFER_S):
 def held_level_pct(time, sense, light, drive_open, end=None):
     """Sensed level over the window before the drive switch opens, scaled by the
     light's change from then to the end of the record."""
-    sensed = level_pct(waveform.slope(time, sense, drive_open - WINDOW_S, drive_open))
+    sensed = level_pct(waveform.period_slope(time, sense, drive_open - WINDOW_S, drive_open, CLOCK_S))
     end = time[-1] if end is None else end
     at_open, at_end = np.interp([drive_open, end], time, light)
     if at_open <= 0:

@@ -6,12 +6,11 @@ import numpy as np
 
 from measure import level, waveform
 
-CLOCK_S = 200e-9
+CLOCK_S = level.CLOCK_S
 AZ_OFF_CYCLE = 22
 RAMP_CYCLE = 24
 LOOP_CYCLE = 27
-TRACK_WIDTH_S = 1e-6
-TRACK_STEP_S = 0.2e-6
+TRACK_PERIODS = 5
 BAND_PCT = 1.0
 NAMES = ["sense", "light", "az", "drv", "idd", "iddl", "vcm", "vb", "fb"]
 
@@ -34,14 +33,14 @@ def timing(data, vddl, drive="drv"):
     return start, opens[0]
 
 
-def track(data, start, stop):
-    """Sensed level in % FS over sliding windows from the sense ramp's start."""
-    return waveform.sliding_slope(data["time"], data["sense"], start, stop, TRACK_WIDTH_S, TRACK_STEP_S)
+def track(data, start, stop, name="sense"):
+    """Slope over sliding 1 us windows of clock-period means, from start."""
+    return waveform.sliding_period_slope(data["time"], data[name], start, stop, CLOCK_S, TRACK_PERIODS)
 
 
 def largest_slope_uv_per_us(data, name, start, stop):
     """Largest slope of a quiet node over the tracking windows, in uV/us."""
-    _, slopes = waveform.sliding_slope(data["time"], data[name], start, stop, TRACK_WIDTH_S, TRACK_STEP_S)
+    _, slopes = track(data, start, stop, name)
     return float(np.max(np.abs(slopes)))
 
 
@@ -55,7 +54,7 @@ def quiet_nodes(data, start, end):
 
 def figures(data, vddl, command_pct, preset_pct):
     cycle0, opens = timing(data, vddl)
-    final = level.level_pct(waveform.slope(data["time"], data["sense"], opens - level.WINDOW_S, opens))
+    final = level.level_pct(waveform.period_slope(data["time"], data["sense"], opens - level.WINDOW_S, opens, CLOCK_S))
     centres, slopes = track(data, cycle0 + (RAMP_CYCLE + 1) * CLOCK_S, opens)
     levels = level.level_pct(slopes)
 

@@ -37,6 +37,36 @@ def slope(time, value, start, stop):
     return np.polyfit(time[inside], value[inside], 1)[0]
 
 
+def period_means(time, value, start, stop, period):
+    """Mean of value over each whole period from start to stop, and the periods' centres.
+
+    A mean over exactly one clock period removes the clock's ripple, which a
+    least-squares fit over a few periods would read as slope.
+    """
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < 2 or start < time[0] or start + count * period > time[-1] + 1e-15:
+        raise ValueError(f"{start:.4g} s to {stop:.4g} s holds fewer than two whole periods of the record")
+    bounds = start + period * np.arange(count + 1)
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    return bounds[:-1] + period / 2, np.diff(np.interp(bounds, time, cumulative)) / period
+
+
+def period_slope(time, value, start, stop, period):
+    """Least-squares slope of the period means over the window, in units per second."""
+    centres, means = period_means(time, value, start, stop, period)
+    return np.polyfit(centres, means, 1)[0]
+
+
+def sliding_period_slope(time, value, start, stop, period, count):
+    """Slope over each run of count period means, stepped by one period."""
+    centres, means = period_means(time, value, start, stop, period)
+    if centres.size < count:
+        raise ValueError("the span is shorter than one window")
+    runs = np.lib.stride_tricks.sliding_window_view(np.arange(centres.size), count)
+    slopes = np.array([np.polyfit(centres[run], means[run], 1)[0] for run in runs])
+    return centres[runs].mean(axis=1), slopes
+
+
 def edges(time, value, threshold, rising):
     """Times where value crosses the threshold in the given direction, interpolated."""
     above = value > threshold
@@ -44,14 +74,6 @@ def edges(time, value, threshold, rising):
     change = change[above[change + 1] == rising]
     share = (threshold - value[change]) / (value[change + 1] - value[change])
     return time[change] + share * (time[change + 1] - time[change])
-
-
-def sliding_slope(time, value, start, stop, width, step):
-    """Slope over windows of the given width, centres from start + width/2 on."""
-    centres = np.arange(start + width / 2, stop - width / 2 + step / 2, step)
-    if centres.size == 0:
-        raise ValueError("the span is shorter than one window")
-    return centres, np.array([slope(time, value, c - width / 2, c + width / 2) for c in centres])
 
 
 def settle_time(time, level, final, band, start):

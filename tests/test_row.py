@@ -76,7 +76,7 @@ def test_cycle_zero_counts_back_from_az():
 def test_vcm_slope_after_the_loop_closes():
     data = synthetic(3e-6)
     # 20 uV/us drift from cycle 15 on, a larger step before it that must not count
-    data["vcm"] = 1.8 + np.where(data["time"] < CLOSE, 0.05, 20.0 * (data["time"] - CLOSE))
+    data["vcm"] = 1.8 + np.where(data["time"] < CLOSE - 0.5e-6, 0.05, 20.0 * (data["time"] - CLOSE))
     assert row.figures(data, VDDL, 100.0, 1.0)["vcm_slope_uv_per_us"] == pytest.approx(20.0, rel=0.01)
     data["vcm"] = 1.8 - 20.0 * data["time"]
     assert row.figures(data, VDDL, 100.0, 1.0)["vcm_slope_uv_per_us"] == pytest.approx(20.0, rel=0.01)

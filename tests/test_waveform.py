@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from measure import waveform
 from measure.waveform import edges, overshoot_pct, read_wrdata, settle_time, slope
 
 
@@ -83,3 +84,31 @@ def test_window_too_short_fails():
     time = np.linspace(0, 1, 11)
     with pytest.raises(ValueError):
         slope(time, time, 0.5, 0.55)
+
+
+def ripple_ramp(slope, ripple_v, period=200e-9, stop=20e-6):
+    """A ramp with a clock-synchronous sawtooth and a glitch, sampled unevenly."""
+    time = np.sort(np.concatenate([np.linspace(0, stop, 40001), np.random.default_rng(1).uniform(0, stop, 3000)]))
+    phase = (time % period) / period
+    ripple = ripple_v * (phase - 0.5) + 2 * ripple_v * ((phase > 0.46) & (phase < 0.5))
+    return time, 2.5 + slope * time + ripple
+
+
+def test_period_slope_ignores_clock_ripple():
+    time, value = ripple_ramp(-3.4e3, 0.012)
+    assert waveform.period_slope(time, value, 1e-6, 6e-6, 200e-9) == pytest.approx(-3.4e3, rel=2e-3)
+    # a plain fit over the same 5 us reads the ripple as slope
+    assert abs(waveform.slope(time, value, 1e-6, 6e-6) / -3.4e3 - 1) > 5e-3
+    assert waveform.period_slope(time, value * 2 - 2.5, 1e-6, 6e-6, 200e-9) == pytest.approx(-6.8e3, rel=2e-3)
+
+
+def test_sliding_period_slope_and_short_span():
+    time, value = ripple_ramp(1.7e3, 0.012)
+    centres, slopes = waveform.sliding_period_slope(time, value, 2e-6, 4e-6, 200e-9, 5)
+    assert centres.size == 6 and centres[0] == pytest.approx(2.5e-6)
+    # five means a window: the uneven samples across the glitch leave about 2%
+    assert np.allclose(slopes, 1.7e3, rtol=0.03)
+    with pytest.raises(ValueError):
+        waveform.period_slope(time, value, 2e-6, 2.3e-6, 200e-9)
+    with pytest.raises(ValueError):
+        waveform.period_slope(time, value, 19.9e-6, 21e-6, 200e-9)

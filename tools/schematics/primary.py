@@ -61,9 +61,9 @@ DEVICES = [
     # dead-zone boost supply
     ("nmos",  "Mdzc1",   "t1 d1 gnd gnd",       "w=2u l=10u ng=2",     "side 1 copy at 1/2, excess detector"),
     ("nmos",  "Mdzc2",   "t2 d1 gnd gnd",       "w=2u l=10u ng=2",     "side 1 copy at 1/2, excess detector"),
-    ("pmos",  "Mdzth1",  "t1 pb vdd vdd",       "w=2u l=6.75u ng=2",   "threshold 0.65 of the tail at 1/2 scale"),
-    ("pmos",  "Mdzth2a", "t2a pb vdd vdd",      "w=2u l=6.2u ng=2",    "threshold 0.35 of the tail at 1/2 scale"),
-    ("pmos",  "Mdzth2b", "t2 pb t2a vdd",       "w=2u l=6.2u ng=2",    "threshold 0.35, series half"),
+    ("pmos",  "Mdzth1",  "t1 pb vdd vdd",       "w=2u l=4.9u ng=2",    "threshold 0.9 of the tail at 1/2 scale: boost above 9% FS of error"),
+    ("pmos",  "Mdzth2a", "t2a pb vdd vdd",      "w=2u l=21.7u ng=2",   "threshold 0.1 of the tail at 1/2 scale"),
+    ("pmos",  "Mdzth2b", "t2 pb t2a vdd",       "w=2u l=21.7u ng=2",   "threshold 0.1, series half"),
     ("pmos",  "Mdzd1",   "t1 t1 vdd vdd",       "w=4u l=2u ng=4",      "takes the side 1 excess"),
     ("pmos",  "Mdze1",   "en t1 vdd vdd",       "w=13.5u l=0.5u ng=3", "excess times 13 feeds the boost 1 follower"),
     ("nmos",  "Mdzd2",   "t2 t2 gnd gnd",       "w=4u l=2u ng=4",      "takes the side 2 excess"),
