@@ -28,8 +28,15 @@ module sequencer_cosim (
     logic [1:0] rst, sel;
     logic       clr, az, hold, clken;
 
+    // Icarus sees rst_n low from the start without an edge, which leaves the
+    // registers unknown when no clock edge comes before its release (the
+    // 100 kHz tester clock). The core's reset therefore starts high for 1 ns.
+    logic started = 1'b0;
+    initial #1 started = 1'b1;
+    wire  core_rst_n = started ? rst_n : 1'b1;
+
     sequencer #(.ROWS(2)) core (
-        .clk, .rst_n, .mode, .rowlen, .rst, .sel, .drv, .clr, .az, .hold, .byp, .sout, .clken
+        .clk, .rst_n(core_rst_n), .mode, .rowlen, .rst, .sel, .drv, .clr, .az, .hold, .byp, .sout, .clken
     );
 
     assign rst_inv   = ~rst;

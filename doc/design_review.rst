@@ -111,9 +111,11 @@ does not exist yet points at the pending row that stands in for it.
      - The boost can wind up while the OLED capacitor charges, so the
        light overshoots after a step from 1% at the slow corner.
      - serious
-     - Not fixed in this first cut, and not yet shown, because the loop
-       does not regulate yet.
-     - still open, pending row boost_windup
+     - Shown at tt: the drive reaches the 20 nA clamp within 1 us of the
+       loop closing and the light overshoots to 140% to 190%. The boost onset
+       is raised to 9% FS (M2); the overshoot itself is not fixed.
+     - step bench at tt (failures, item 14); still open, pending row
+       boost_windup
    * - S3
      - The offset bench read its window before the loop had settled to
        its offset, about 21% short.
@@ -195,3 +197,12 @@ does not exist yet points at the pending row that stands in for it.
      - serious
      - az opens at cycle 22, rst at 24 and drv closes at 27.
      - step and rows benches at tt (failures, item 13)
+   * - M2
+     - With the boost starting at 2.4% FS of error, swings of 5% to 15% after
+       the first overshoot kept it on, and the loop rang near 40 kHz around
+       the command.
+     - serious
+     - Boost onset at 0.9 and 0.1 of the tail (9% FS). The ringing is gone,
+       but the step still ends 4.5% FS low at tt.
+     - step bench at tt (failures, item 14); static_error and settling stay
+       pending

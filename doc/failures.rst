@@ -115,3 +115,46 @@ Each entry gives what failed, its cause and its fix.
     the summing node did not move the dark level. Dark runs held to cycle 40
     showed fb within a few mV of its final value from cycle 19 to 22, so az
     now opens at cycle 22, rst at 24 and drv closes at 27.
+
+14. The loop rings after the step and ends about 5% high or low
+    With the chain settled at az, the step from 1% to 100% at tt still did
+    not settle. The primary's boost takes the drive to the 20 nA clamp within
+    1 us of the loop closing, the pixel stays there while the 257 fF OLED
+    capacitor charges, and the light passes the command at full rate and
+    reaches 140% to 190%. The boost then started at 2.4% FS of error (0.65
+    and 0.35 of the tail), so it also drove the following swings of 5% to
+    15%, and the loop rang with a period near 25 us (141%, 92%, 113% at 21,
+    29 and 41 us). Column runs of 47.7 us at tt tried five changes to the
+    primary. A clamp at 12.5 nA and three times wider boost devices did not
+    help, and the wider devices gave a limit cycle. Boost devices two and four
+    times weaker let the first overshoot grow to 185% and 190%. An onset at
+    0.8 and 0.2 of the tail still rang. An onset at 0.9 and 0.1 of the tail
+    (9% FS) removed the ringing but leaves a slow tail: 168% at 24 us, 94% at
+    40 us and 95.5% when drv opens (static error 4.5% FS, settling not
+    reached). This onset is kept. Not fixed: the large-signal response needs
+    either a pixel current that tracks the command during the OLED's charge
+    or a lead in the loop, which is left to the corner work.
+
+15. Sliding slopes read the clock ripple as light
+    The settling track took least-squares slopes of the sense line over
+    1 us windows stepped by one clock period. Every window then met the
+    line's 12 mV clock ripple at the same phase, which biased the tracked
+    level by about +6% FS while the 5 us window agreed with the light, so the
+    settling time was never found. Every slope is now fitted to the means of
+    the line over whole clock periods.
+
+16. The rows run stopped at the photodiode junction
+    The rows run at tt with the present primary stopped at 82.2 us with
+    'Timestep too small', naming the outer diode of the kit's ddnwpsub
+    junction in pixel 0's photodiode, while that pixel was in reset. A run
+    with the boost removed stopped the same way at 6.8 us. The cause is not
+    found. Not fixed.
+
+17. Filtering fb before its C_az
+    fb carries 80 mV to 190 mV of clock-edge glitches, which reach the
+    primary's (-) input as 80 mV to 160 mV peak to peak. Equal 1 MOhm
+    resistors ahead of both C_az plates cut that to 15 mV, but the mean
+    difference between the primary's inputs 44 us into the step went from
+    50 mV to 60 mV, and a primary bench with 160 mV glitches on fb moved its
+    input offset by only 10 mV. The ripple is not
+    the cause of item 14, and the resistors were not kept.

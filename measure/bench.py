@@ -101,15 +101,18 @@ def initial_conditions(gate, vdd, sensor=False):
 
     hold floats the primary's second-stage input at the operating point, so
     its Miller nodes are set with the drive line. In sensor-out the second
-    pixel and the drive line are off. The anodes are left to the operating
-    point: held there as well, the OLED diode stopped it from converging.
+    pixel and the drive line are off, and the Miller nodes are left free
+    because held they stopped the operating point at the cold corner. The
+    anodes are left to the operating point: held there as well, the OLED
+    diode stopped it from converging.
     """
     drive = vdd if sensor else gate
     nodes = {
         "xcolumn.xpixel0.gate": gate, "xcolumn.xpixel1.gate": drive,
         "xcolumn.drive": drive, "xcolumn.xprimary.g2": drive - 0.59,
-        "xcolumn.xprimary.x": 0.526, "xcolumn.xprimary.xz": 0.526, "xcolumn.xprimary.n1": 0.526,
     }
+    if not sensor:
+        nodes.update({"xcolumn.xprimary.x": 0.526, "xcolumn.xprimary.xz": 0.526, "xcolumn.xprimary.n1": 0.526})
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
 
 

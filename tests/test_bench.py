@@ -23,6 +23,7 @@ def test_initial_conditions_hold_the_preset():
     assert "anode" not in line
     sensor = bench.initial_conditions(2.9, 3.3, sensor=True)
     assert "v(xcolumn.xpixel1.gate)=3.3 " in sensor and "v(xcolumn.drive)=3.3 " in sensor
+    assert "xprimary.x)" in line and "xprimary.x)" not in sensor
 
 
 def test_printed_value_is_the_last_and_missing_fails():
