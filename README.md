@@ -2,7 +2,7 @@
 
 hut-pixel-loop is one column of an optically regulated OLED-on-silicon microdisplay driver, an analog IP block for IHP SG13G2 on 3.3 V sg13_hv devices. It drives the selected pixel's OLED with up to 10 nA and servos the pixel photodiode's signal to the commanded level. The photodiode's ramp is differentiated by a switched-capacitor stage, scaled by a switched-capacitor gain stage, and compared with the sampled command by an integrating primary op-amp that sets the pixel's drive line. Every switched capacitor has a cap_cmim in parallel, so neither feedback op-amp is ever in open loop.
 
-This release is a first cut on transistors. Every block is drawn and simulated, but the loop does not regulate yet (section 3).
+This release is the second cut on transistors. The column starts from a DC operating point in its reset state and regulates, but after a step from 1% to full scale the light overshoots and ends about 5% FS from the command, so no row of the specification is met yet (section 3).
 
 ## 1 Block diagram
 
@@ -26,52 +26,54 @@ The blocks are listed in the following table.
 | fb_diff | cells/fb_diff.sch | switched-capacitor differentiator, tau_d 10 us |
 | fb_gain | cells/fb_gain.sch | switched-capacitor gain of 28, roll-off near 300 kHz |
 | cmd_sample | cells/cmd_sample.sch | matched 1 pF C_az pair for command and feedback |
-| bias | cells/bias.sch | mirrors of iref, vb 1.6 V from a diode stack, vcm 1.8 V from a resistor string, 0.5 uA sense-line sink |
+| bias | cells/bias.sch | mirrors of iref, vb 1.6 V from a diode stack, vcm and vcms 1.8 V from PMOS followers of one replica, 0.5 uA sense-line sink |
 | testmux | cells/testmux.sch | loop, bypass and sensor-out transmission gates |
-| lvlshift | cells/lvlshift.sch | vddl to vdd level shifter with matched complementary outputs |
-| sequencer | rtl/sequencer.sv | row phases and test modes, ROWS = 2 in the benches |
+| lvlshift | cells/lvlshift.sch | vddl to vdd level shifter of the clock phases, matched complementary outputs |
+| lvlshift_ctl | cells/lvlshift_ctl.sch | 4-device vddl to vdd level shifter of the row controls |
+| sequencer | rtl/sequencer.sv | row phases and test modes, ROWS = 2 in the benches; circuit/sequencer_cosim.sv wraps it for d_cosim |
 | column | circuit/column.spice | hand-written top with the estimated wire loads |
 
 The schematics are drawn by tools/schematics from device lists (`make schematics`); each device carries the reason for its size.
 
 ## 2 Use
 
-Two commands set up and check a fresh machine.
+Two commands set up and check a fresh machine. Each installs the Python packages it needs from requirements.txt.
 
 | Command | What it does |
 |---|---|
 | `make typical` | builds the netlists and the sequencer, and runs the step bench at 27 C and 3.3 V (tt), printing settling time and static error |
 | `make test` | builds everything from source and runs the pytest suite of the measurements |
+| `make convergence` | runs the step bench at tt with the chosen solver options and with gear and reltol 1e-5, and compares static error and settling (about an hour) |
 
 The project needs the following tools on PATH: ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog 13, xschem, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending. CI (.ci/run) runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 ## 3 Results
 
-The figures below come from the schematic, from `signoff sim` runs of this release at tt unless stated. The loop does not regulate yet: fb_diff saturates when clr opens at cycle 4, so fb sits at a rail when az samples it, and the primary then drives the light away from the command. The column benches stop a run once fb leaves 0.3 V to 2.9 V after az, so they print no level.
+The row runs in this table are of the schematic at tt (27 C, 3.3 V, OLED pole 60 kHz, eta 0.2), from `signoff sim` on this release unless stated. In the step run the column starts from its DC reset state with vcm at 1.8008 V and holds vcm within 0.1 mV over the row. The light then overshoots to 168% about 24 us after cycle 0, because the pixel runs at the 20 nA clamp while the OLED capacitor charges, and ends at 95.5% when drv opens (doc/failures.rst, item 14).
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Static error, 1% to 100% step | 1% FS | 68.5% FS | step, tt, 60 kHz, eta 0.2, full 50 us run without the stop |
-| Settling to 1% | 40 us | not settled | same run |
-| Held error, two rows | 2% FS | no value, chain saturated at 4 us | rows, tt |
-| Feedback op-amp phase margin | 60 deg | 66.97 deg (worst of four phases and four corners, at fast) | stab, all corners, signoff run of CI |
-| Chain transfer against tau_d G k_avg | 0.5% (project) | 5.04% (0.07% to 5.04% over corners and slopes) | chain, all corners, signoff run of CI |
-| Analog column current | 12 uA with the sequencer | 9.55 uA without the sequencer | step, tt, full run, before vb got its own 0.5 uA branch |
+| Static error, 1% to 100% step | 1% FS | 4.48% FS (level 95.5%) | step, tt, measured again from its record with the clock-period slope |
+| Settling to 1% | 40 us | not reached in the row | same run |
+| Largest vcm slope, loop closed | 17 uV/us (project) | 48 uV/us | same run |
+| Analog column current | 12 uA with the sequencer | 9.87 uA without the sequencer | same run |
+| Held error, two rows | 2% FS | no value, the run stopped at 82 us on the photodiode junction | rows, tt |
+| Sensor-out linearity | 2% of reading | 2.79% (2.71% to 2.97% over the corners) | sensor_out, tt by `signoff sim`; the other corners from the same deck and bench in private run folders |
+| Feedback op-amp phase margin | 60 deg | 66.98 deg (fb_gain in phase 2 at fast) | stab, all corners, on the cells themselves |
+| Chain transfer against tau_d G k_avg | 0.5% (project) | 3.30% on the 0.34 mV/us ramp, 0.91% at full scale | chain, tt |
 
 Every open item, with its reason, is listed in signoff/pending. The review findings and their cover are in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
 ## 4 Simulation cost
 
-The column costs about 25 s of CPU per simulated microsecond at tt, eight times the 3 s that the plan assumed, because each of the four clock edges of a 5 MHz period takes about 110 time points. The table gives the CPU time of each bench at tt as measured in this release.
+The column costs about 8 s of CPU per simulated microsecond at tt with gear, reltol 1e-4 and `.options xtrtol=7`, against 25 s in the first cut. The 4-device control level shifters took about a third off, xtrtol=7 about half, and the DC operating point saves the 20 s to 40 s of a transient one. The table gives the CPU time of each bench at tt as measured in this release, from runs on a loaded 8-core machine.
 
-| Bench | Runs in CI | Simulated us | CPU at tt |
+| Bench | Runs in CI | Simulated time | CPU at tt |
 |---|---|---|---|
-| step | 16 | 50 | 19.3 min for the full run; 103 s with the saturation stop at 4 us |
-| overshoot | 16 | 50 | about 100 s with the stop |
-| offset | 16 samples | 50 | 114 s with the stop (sample 10) |
-| rows | 4 | 105 | 99 s with the stop |
-| sensor_out | 4 corners, 5 levels | up to 6.3 ms at 100 kHz | over 20 min at tt and slow, where the 20 pA ramp runs into the bench's limit; fast and cold fail at the first point |
-| stab | 4 | AC | 3 s |
-| chain | 4 | 30 | 51 s |
-
-The CPU times with the stop come from a CI run of this release, taken from the run folders' file times. The whole CI run took 30 minutes on 8 cores, most of it in the two sensor-out runs.
+| step | 16 | 47.5 us | 6.1 min to 6.5 min |
+| overshoot | 16 | 47.5 us | about 6.3 min (same deck as step) |
+| offset | 16 samples | 47.5 us | about 6.3 min (same deck as step) |
+| rows | 4 | 102.5 us | about 13 min estimated at 8 s/us; the tt run stopped at 82 us |
+| sensor_out | 4 corners, 5 levels each | one ramp a level, stopped 5 mV after the 200 mV swing | 4.1 min (20 pA level 124 s); 4.2 min to 6.0 min at the other corners |
+| stab | 4 | AC | 5.5 s |
+| chain | 4 | 38 us | 55 s |
