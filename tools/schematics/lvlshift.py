@@ -22,8 +22,13 @@ DEVICES = [
 ]
 
 
+def sheet(source, devices):
+    """A shifter's sheet: the shared ports, then its devices."""
+    drawn = Sheet(source, reason_at=(-20, 50))
+    drawn.ports(PORTS, -400, -300)
+    drawn.place(devices)
+    return drawn.render()
+
+
 def draw():
-    sheet = Sheet(__file__, reason_at=(-20, 50))
-    sheet.ports(PORTS, -400, -300)
-    sheet.place(DEVICES)
-    return {"lvlshift.sch": sheet.render()}
+    return {"lvlshift.sch": sheet(__file__, DEVICES)}

@@ -2,12 +2,7 @@
 # lvlshift_ctl.py     device list of the control level shifter
 # ============================================================================
 
-from sheet import Sheet
-
-PORTS = [
-    ("iopin", "vdd"), ("iopin", "vddl"), ("iopin", "gnd"), ("ipin", "in"), ("opin", "out"),
-    ("opin", "outb"),
-]
+from lvlshift import sheet
 
 DEVICES = [
     # x    y     kind    name      nets                size             reason
@@ -19,7 +14,4 @@ DEVICES = [
 
 
 def draw():
-    sheet = Sheet(__file__, reason_at=(-20, 50))
-    sheet.ports(PORTS, -400, -300)
-    sheet.place(DEVICES)
-    return {"lvlshift_ctl.sch": sheet.render()}
+    return {"lvlshift_ctl.sch": sheet(__file__, DEVICES)}
