@@ -61,6 +61,8 @@ typical: build packages
 # The step bench at tt with the options of signoff/column.toml against a
 # tight reference (gear, reltol 1e-5); the two must agree within 0.1% FS of
 # static error and 1 us of settling. The reference run takes about an hour.
+# signoff sim exits non-zero when a row misses, which does not void the run's
+# figures, so only a missing figures file stops the target.
 CONVERGENCE := build/convergence
 STEP_RUN    := build/signoff/column.sim.step/spec/step
 STEP_AT     := --at oled_pole=60e3 --at oled_eta=0.2
@@ -68,8 +70,9 @@ STEP_AT     := --at oled_pole=60e3 --at oled_eta=0.2
 .PHONY: convergence
 convergence: build packages
 	@mkdir -p $(CONVERGENCE)
-	COLUMN_SPICE_OPTIONS="method=gear reltol=1e-5" signoff sim signoff/column.toml step --corner tt $(STEP_AT)
+	rm -f $(STEP_RUN)/*/figures.json
+	-COLUMN_SPICE_OPTIONS="method=gear reltol=1e-5" signoff sim signoff/column.toml step --corner tt $(STEP_AT)
 	cp $(STEP_RUN)/*/figures.json $(CONVERGENCE)/tight.json
-	signoff sim signoff/column.toml step --corner tt $(STEP_AT)
+	-signoff sim signoff/column.toml step --corner tt $(STEP_AT)
 	cp $(STEP_RUN)/*/figures.json $(CONVERGENCE)/chosen.json
 	$(PYTHON) -m measure.convergence $(CONVERGENCE)/tight.json $(CONVERGENCE)/chosen.json | tee $(CONVERGENCE)/result.txt

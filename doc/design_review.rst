@@ -89,10 +89,9 @@ does not exist yet points at the pending row that stands in for it.
      - serious
      - Single-row benches from preset levels, a reduced sensor-out deck
        on the 100 kHz tester clock.
-     - CPU table of the datasheet. Still open: the column costs about
-       25 s of CPU per simulated us, not 3 s (failures, item 7), so full
-       column runs would take about 2.4 hours on 8 cores (pending row
-       ci_time).
+     - CPU table of the README. The column costs about 8 s of CPU per
+       simulated us at tt (25 s in the first cut), and the whole .ci/run on a
+       clean clone took 51 minutes on 8 cores.
    * - R11
      - The column current missed vddl.
      - moderate

@@ -143,12 +143,14 @@ Each entry gives what failed, its cause and its fix.
     settling time was never found. Every slope is now fitted to the means of
     the line over whole clock periods.
 
-16. The rows run stopped at the photodiode junction
-    The rows run at tt with the present primary stopped at 82.2 us with
-    'Timestep too small', naming the outer diode of the kit's ddnwpsub
-    junction in pixel 0's photodiode, while that pixel was in reset. A run
-    with the boost removed stopped the same way at 6.8 us. The cause is not
-    found. Not fixed.
+16. Column runs stop with 'timestep too small'
+    The rows run at tt stopped at 82.2 us, naming the outer diode of the
+    kit's ddnwpsub junction in pixel 0's photodiode while that pixel was in
+    reset, and a run with the boost removed stopped the same way at 6.8 us.
+    In the CI run of this release 18 of 56 column runs stopped the same way
+    (3 of 16 step, 5 of 16 overshoot, 8 of 16 offset and 2 of 4 rows runs),
+    most at the photodiode junction and one at the clock node ph1. The cause
+    is not found. Not fixed.
 
 17. Filtering fb before its C_az
     fb carries 80 mV to 190 mV of clock-edge glitches, which reach the

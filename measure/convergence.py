@@ -26,7 +26,13 @@ def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: python3 -m measure.convergence TIGHT.json CHOSEN.json")
     tight, chosen = (json.loads(Path(name).read_text()) for name in argv[1:])
-    error, settle, inside = compare(tight, chosen)
+    try:
+        error, settle, inside = compare(tight, chosen)
+    except ValueError as missing:
+        print(f"static_error_pct   tight {tight.get('static_error_pct', math.nan):10.4f}   "
+              f"chosen {chosen.get('static_error_pct', math.nan):10.4f}")
+        print(f"convergence: cannot compare, {missing}")
+        return 1
     for key in ("static_error_pct", "settle_us", "level_pct"):
         print(f"{key:18s} tight {tight.get(key, math.nan):10.4f}   chosen {chosen.get(key, math.nan):10.4f}")
     print(f"static error moved {error:.4f} % FS (bound {STATIC_ERROR_PCT}), settling {settle:.3f} us (bound {SETTLE_US})")

@@ -23,3 +23,12 @@ def test_missing_or_unsettled_run_fails():
         compare({"static_error_pct": 0.4}, {"static_error_pct": 0.4, "settle_us": 30.0})
     with pytest.raises(ValueError):
         compare({"static_error_pct": 0.4, "settle_us": math.nan}, {"static_error_pct": 0.4, "settle_us": 30.0})
+
+
+def test_unsettled_run_is_reported_and_fails(tmp_path, capsys):
+    from measure.convergence import main
+    tight, chosen = tmp_path / "tight.json", tmp_path / "chosen.json"
+    tight.write_text('{"static_error_pct": 4.02, "settle_us": NaN}')
+    chosen.write_text('{"static_error_pct": 4.48, "settle_us": NaN}')
+    assert main(["convergence", str(tight), str(chosen)]) == 1
+    assert "cannot compare" in capsys.readouterr().out

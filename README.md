@@ -57,10 +57,12 @@ The row runs in this table are of the schematic at tt (27 C, 3.3 V, OLED pole 60
 | Settling to 1% | 40 us | not reached in the row | same run |
 | Largest vcm slope, loop closed | 17 uV/us (project) | 48 uV/us | same run |
 | Analog column current | 12 uA with the sequencer | 9.87 uA without the sequencer | same run |
-| Held error, two rows | 2% FS | no value, the run stopped at 82 us on the photodiode junction | rows, tt |
-| Sensor-out linearity | 2% of reading | 2.79% (2.71% to 2.97% over the corners) | sensor_out, tt by `signoff sim`; the other corners from the same deck and bench in private run folders |
+| Held error, two rows | 2% FS | 0.93% and 0.09% at slow; 58% on the 70% row at fast; no value at tt and cold, where the run stopped on the photodiode junction | rows, all corners, CI run of this release |
+| Sense-line step at sel | 50 mV (project) | 37 mV at slow, 21 mV at fast | same runs |
+| fb from vcm when az opens | 0.3 V (project) | 0.013 V at slow, 0.11 V at fast | same runs |
+| Sensor-out linearity | 2% of reading | 2.79% (2.71% to 2.95% over the corners) | sensor_out, all corners, CI run of this release |
 | Feedback op-amp phase margin | 60 deg | 66.98 deg (fb_gain in phase 2 at fast) | stab, all corners, on the cells themselves |
-| Chain transfer against tau_d G k_avg | 0.5% (project) | 3.30% on the 0.34 mV/us ramp, 0.91% at full scale | chain, tt |
+| Chain transfer against tau_d G k_avg | 0.5% (project) | 3.30% on the 0.34 mV/us ramp and 0.91% at full scale at tt, up to 4.03% at slow | chain, all corners, CI run of this release |
 
 Every open item, with its reason, is listed in signoff/pending. The review findings and their cover are in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
@@ -73,7 +75,9 @@ The column costs about 8 s of CPU per simulated microsecond at tt with gear, rel
 | step | 16 | 47.5 us | 6.1 min to 6.5 min |
 | overshoot | 16 | 47.5 us | about 6.3 min (same deck as step) |
 | offset | 16 samples | 47.5 us | about 6.3 min (same deck as step) |
-| rows | 4 | 102.5 us | about 13 min estimated at 8 s/us; the tt run stopped at 82 us |
+| rows | 4 | 102.5 us | 14.5 min (slow); the tt run stopped at 82 us |
 | sensor_out | 4 corners, 5 levels each | one ramp a level, stopped 5 mV after the 200 mV swing | 4.1 min (20 pA level 124 s); 4.2 min to 6.0 min at the other corners |
 | stab | 4 | AC | 5.5 s |
 | chain | 4 | 38 us | 55 s |
+
+With these runs the whole .ci/run on a clean clone, with an empty HOME, took 51 minutes on 8 cores (SIGNOFF OPEN, 60 tests passed); 18 of its 56 column runs stopped with 'timestep too small' (doc/failures.rst, item 16). `make convergence` was run once on this release: the step at tt gave 4.02% FS of static error with gear and reltol 1e-5 against 4.48% FS with the chosen options (the latter figure from the CI run, at the same conditions), 0.47% FS apart against a bound of 0.1% FS, and neither run settled, so the options are not confirmed and stand in signoff/pending.
