@@ -43,8 +43,8 @@ module sequencer #(
     localparam logic [15:0] DRV_TAIL   = 16'd20;
     localparam logic [15:0] RESET_TAIL = 16'd6;
 
-    // Below 36 cycles drv would close before it opens, so rowlen is clamped.
-    localparam logic [15:0] ROWLEN_MIN = 16'd36;
+    // Below 48 cycles drv would open before it closes, so rowlen is clamped.
+    localparam logic [15:0] ROWLEN_MIN = 16'd48;
 
     // ------------------------------------------------------------------------
     // Row and cycle counters
