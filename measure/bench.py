@@ -121,7 +121,7 @@ def column(env, deck, name, values, ic):
     link = env["dir"] / "$root"
     if not link.exists():
         # d_cosim lower-cases its sim_args and does not expand $ROOT, so the
-        # path "$root/build/rtl/sequencer.vvp" is made to resolve from here.
+        # path "$root/build/rtl/sequencer_cosim.vvp" is made to resolve from here.
         link.symlink_to(ROOT)
     lines = [f".include {env['header']}", f".include {env['netlist']}", f".include {BENCHES / (deck + '.sp')}",
              *_header_params(env["header"]), ".param " + " ".join(f"{key}={value:.9g}" for key, value in values.items()),
