@@ -20,6 +20,7 @@ xpd    pd 0 light photodiode eta={oled_eta}
 vlevel level 0 {preset_level*2/oled_eta}
 
 .control
+set num_threads=1
 dc vain 2.0 3.6 5m
 let target = v(level)[0]
 meas dc gate_preset when v(light)=$&target

@@ -17,6 +17,7 @@ vvcmd vcmd_source 0 2.0
 .csparam run_stop={run_stop}
 
 .control
+set num_threads=1
 save v(xcolumn.sense) v(light0) v(xcolumn.l_az) v(xcolumn.l_drv0) i(vvdd) i(vvddl)
 + v(xcolumn.vcm) v(xcolumn.vb) v(xcolumn.fb)
 tran 20n $&run_stop 0 20n

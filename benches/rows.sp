@@ -16,6 +16,7 @@ vvcmd vcmd_source 0 pwl(0 2.0 20u 2.0 20.01u 1.7)
 .csparam run_stop={run_stop}
 
 .control
+set num_threads=1
 save v(xcolumn.sense) v(light0) v(light1) v(xcolumn.l_az) v(xcolumn.l_drv0) v(xcolumn.l_drv1)
 + v(xcolumn.l_sel1) v(xcolumn.vcm) v(xcolumn.vb) v(xcolumn.fb)
 tran 20n $&run_stop 0 20n

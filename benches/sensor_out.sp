@@ -31,6 +31,7 @@ vvcmd vcmd_source 0 1.0
 * because after a finished run it starts a new one, which the co-simulation
 * cannot serve.
 .control
+set num_threads=1
 save v(pad) v(light0) v(xcolumn.l_rst0)
 stop when v(xcolumn.l_rst0) < 0.1
 run

@@ -12,6 +12,7 @@ C {opin.sym} -400 -440 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 -400 0 0 {name=p6 lab=ibias}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=hold}
 C {ipin.sym} -400 -320 0 0 {name=p8 lab=holdb}
+C {ipin.sym} -400 -280 0 0 {name=p9 lab=lead}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mbias w=5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
@@ -312,18 +313,18 @@ C {lab_pin.sym} 420 1760 0 0 {name=l198 lab=inp}
 C {lab_pin.sym} 460 1730 0 1 {name=l199 lab=ep}
 C {lab_pin.sym} 460 1760 0 1 {name=l200 lab=ep}
 T {follower of inp, W/L 30, sets the boost onset} 490 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 1760 0 0 {name=Mbst1 w=0.3u l=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 1760 0 0 {name=Mbst1 w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 1790 0 1 {name=l201 lab=n1}
 C {lab_pin.sym} 860 1760 0 0 {name=l202 lab=inp}
 C {lab_pin.sym} 900 1730 0 1 {name=l203 lab=en}
 C {lab_pin.sym} 900 1760 0 1 {name=l204 lab=en}
-T {W/L 1/30: 0.4 uA at 1 V error, 20 pA idle} 930 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 1760 0 0 {name=Mbst2 w=0.3u l=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 1, 1/30 of the follower: onset near 0.15 V, 0.3 nA idle} 930 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 1760 0 0 {name=Mbst2 w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 1790 0 1 {name=l205 lab=kb}
 C {lab_pin.sym} 1300 1760 0 0 {name=l206 lab=inn}
 C {lab_pin.sym} 1340 1730 0 1 {name=l207 lab=ep}
 C {lab_pin.sym} 1340 1760 0 1 {name=l208 lab=ep}
-T {W/L 1/30: 0.3 uA at 1 V error, 20 pA idle} 1370 1800 0 0 0.2 0.2 {}
+T {matches Mbst1, the dimming boost} 1370 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1760 0 0 {name=Mkbd w=1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1730 0 1 {name=l209 lab=kb}
 C {lab_pin.sym} 1740 1760 0 0 {name=l210 lab=kb}
@@ -392,52 +393,68 @@ C {sg13g2_pr/cap_cmim.sym} 1320 2200 0 0 {name=Cc w=57.7e-6 l=57.7e-6 m=1 model=
 C {lab_pin.sym} 1320 2170 0 1 {name=l251 lab=xz}
 C {lab_pin.sym} 1320 2230 0 1 {name=l252 lab=g2}
 T {5.0 pF, f_u1 about 1 kHz} 1370 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 2200 0 0 {name=Mfollow w=20u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 2230 0 1 {name=l253 lab=gnd}
-C {lab_pin.sym} 1740 2200 0 0 {name=l254 lab=g2}
-C {lab_pin.sym} 1780 2170 0 1 {name=l255 lab=out}
-C {lab_pin.sym} 1780 2200 0 1 {name=l256 lab=out}
-T {follower, own well, gm 10 uS drives 2 pF} 1810 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2200 0 0 {name=Mrep w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 2230 0 1 {name=l257 lab=c}
-C {lab_pin.sym} 2180 2200 0 0 {name=l258 lab=out}
-C {lab_pin.sym} 2220 2170 0 1 {name=l259 lab=vdd}
-C {lab_pin.sym} 2220 2200 0 1 {name=l260 lab=vdd}
-T {replica of M_drive, w and l equal} 2250 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2420 0 0 {name=Mcsnk w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2390 0 1 {name=l261 lab=c}
-C {lab_pin.sym} -20 2420 0 0 {name=l262 lab=ibias}
-C {lab_pin.sym} 20 2450 0 1 {name=l263 lab=gnd}
-C {lab_pin.sym} 20 2420 0 1 {name=l264 lab=gnd}
-T {0.4 unit of ibias, 20 nA clamp level} 50 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 2420 0 0 {name=Mcdio w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 2390 0 1 {name=l265 lab=c}
-C {lab_pin.sym} 420 2420 0 0 {name=l266 lab=c}
-C {lab_pin.sym} 460 2450 0 1 {name=l267 lab=gnd}
-C {lab_pin.sym} 460 2420 0 1 {name=l268 lab=gnd}
-T {takes the replica current above 20 nA} 490 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 2420 0 0 {name=Mcout w=5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 2390 0 1 {name=l269 lab=x}
-C {lab_pin.sym} 860 2420 0 0 {name=l270 lab=c}
-C {lab_pin.sym} 900 2450 0 1 {name=l271 lab=gnd}
-C {lab_pin.sym} 900 2420 0 1 {name=l272 lab=gnd}
-T {clamp excess times 10 out of x} 930 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 2420 0 0 {name=Mckill w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 2390 0 1 {name=l273 lab=cq}
-C {lab_pin.sym} 1300 2420 0 0 {name=l274 lab=c}
-C {lab_pin.sym} 1340 2450 0 1 {name=l275 lab=gnd}
-C {lab_pin.sym} 1340 2420 0 1 {name=l276 lab=gnd}
-T {clamp excess copy} 1370 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 2420 0 0 {name=Mckd w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 2450 0 1 {name=l277 lab=cq}
-C {lab_pin.sym} 1740 2420 0 0 {name=l278 lab=cq}
-C {lab_pin.sym} 1780 2390 0 1 {name=l279 lab=vdd}
-C {lab_pin.sym} 1780 2420 0 1 {name=l280 lab=vdd}
-T {diode of the boost kill} 1810 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2420 0 0 {name=Mcko w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 2450 0 1 {name=l281 lab=t1}
-C {lab_pin.sym} 2180 2420 0 0 {name=l282 lab=cq}
-C {lab_pin.sym} 2220 2390 0 1 {name=l283 lab=vdd}
-C {lab_pin.sym} 2220 2420 0 1 {name=l284 lab=vdd}
-T {times 10 into t1, shuts boost 1 at the clamp} 2250 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1760 2200 0 0 {name=Clead w=11.5e-6 l=11.5e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1760 2170 0 1 {name=l253 lab=lead}
+C {lab_pin.sym} 1760 2230 0 1 {name=l254 lab=x}
+T {200 fF from fb: drive backs off while the OLED charges} 1810 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2200 0 0 {name=Mfollow w=20u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 2230 0 1 {name=l255 lab=gnd}
+C {lab_pin.sym} 2180 2200 0 0 {name=l256 lab=g2}
+C {lab_pin.sym} 2220 2170 0 1 {name=l257 lab=out}
+C {lab_pin.sym} 2220 2200 0 1 {name=l258 lab=out}
+T {follower, own well, gm 10 uS drives 2 pF} 2250 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2420 0 0 {name=Mrep w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2450 0 1 {name=l259 lab=c}
+C {lab_pin.sym} -20 2420 0 0 {name=l260 lab=out}
+C {lab_pin.sym} 20 2390 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 20 2420 0 1 {name=l262 lab=vdd}
+T {replica of M_drive, w and l equal} 50 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 2420 0 0 {name=Mcsnk w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 2390 0 1 {name=l263 lab=c}
+C {lab_pin.sym} 420 2420 0 0 {name=l264 lab=ibias}
+C {lab_pin.sym} 460 2450 0 1 {name=l265 lab=gnd}
+C {lab_pin.sym} 460 2420 0 1 {name=l266 lab=gnd}
+T {0.4 unit of ibias, 20 nA clamp level} 490 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 2420 0 0 {name=Mcdio w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 2390 0 1 {name=l267 lab=c}
+C {lab_pin.sym} 860 2420 0 0 {name=l268 lab=c}
+C {lab_pin.sym} 900 2450 0 1 {name=l269 lab=gnd}
+C {lab_pin.sym} 900 2420 0 1 {name=l270 lab=gnd}
+T {takes the replica current above 20 nA} 930 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 2420 0 0 {name=Mcout w=5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 2390 0 1 {name=l271 lab=x}
+C {lab_pin.sym} 1300 2420 0 0 {name=l272 lab=c}
+C {lab_pin.sym} 1340 2450 0 1 {name=l273 lab=gnd}
+C {lab_pin.sym} 1340 2420 0 1 {name=l274 lab=gnd}
+T {clamp excess times 10 out of x} 1370 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2420 0 0 {name=Mckill w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 2390 0 1 {name=l275 lab=cq}
+C {lab_pin.sym} 1740 2420 0 0 {name=l276 lab=c}
+C {lab_pin.sym} 1780 2450 0 1 {name=l277 lab=gnd}
+C {lab_pin.sym} 1780 2420 0 1 {name=l278 lab=gnd}
+T {clamp excess copy} 1810 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2420 0 0 {name=Mckd w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 2450 0 1 {name=l279 lab=cq}
+C {lab_pin.sym} 2180 2420 0 0 {name=l280 lab=cq}
+C {lab_pin.sym} 2220 2390 0 1 {name=l281 lab=vdd}
+C {lab_pin.sym} 2220 2420 0 1 {name=l282 lab=vdd}
+T {diode of the boost kill} 2250 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2640 0 0 {name=Mckr1 w=1u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=l283 lab=cqs}
+C {lab_pin.sym} -20 2640 0 0 {name=l284 lab=pb}
+C {lab_pin.sym} 20 2610 0 1 {name=l285 lab=vdd}
+C {lab_pin.sym} 20 2640 0 1 {name=l286 lab=vdd}
+T {5 nA pull-up, releases the kill as the clamp lets go} 50 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 2640 0 0 {name=Mckr2 w=1u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 2670 0 1 {name=l287 lab=cq}
+C {lab_pin.sym} 420 2640 0 0 {name=l288 lab=pb}
+C {lab_pin.sym} 460 2610 0 1 {name=l289 lab=cqs}
+C {lab_pin.sym} 460 2640 0 1 {name=l290 lab=vdd}
+T {pull-up, series half} 490 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 2640 0 0 {name=Mcko w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 2670 0 1 {name=l291 lab=t1}
+C {lab_pin.sym} 860 2640 0 0 {name=l292 lab=cq}
+C {lab_pin.sym} 900 2610 0 1 {name=l293 lab=vdd}
+C {lab_pin.sym} 900 2640 0 1 {name=l294 lab=vdd}
+T {excess above 5 nA into t1, trims boost 1 in proportion} 930 2680 0 0 0.2 0.2 {}
 T {Generated by tools/schematics/primary.py from its device list. Make changes there and redraw with make schematics.} -400 -720 0 0 0.3 0.3 {}

@@ -51,7 +51,7 @@ xbias    vdd gnd iref vb vcm vcms ib_pri ib_diff ib_gain sense bias
 xdiff    vdd gnd sense diff_out diff_out vcm vcms p1 p1b p2 p2b clr clrb ib_diff fb_diff
 xgain    vdd gnd diff_out fb fb vcm vcms p1 p1b p2 p2b clr clrb ib_gain fb_gain
 xsample  vdd gnd vcmd vref fb vb az azb inp inn cmd_sample
-xprimary vdd gnd inp inn out ib_pri hold holdb primary
+xprimary vdd gnd inp inn out ib_pri hold holdb fb primary
 xmux     vdd gnd ain out drive sense pad byp bypb sout soutb testmux
 
 * ----------------------------------------------------------------------------

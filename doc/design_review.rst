@@ -7,7 +7,7 @@ design_review.rst     review findings of the column plan and their cover
 
 The plan was reviewed before design, and a second reading of it brought four
 more cases (S1 to S4). The waveforms of the first column on transistors gave
-L1 to L7, and the work on them gave M1 to M3. Each finding is listed below with
+L1 to L7, and the work on them gave M1 to M7. Each finding is listed below with
 its severity, the fix taken and the run that covers it. A finding whose test
 does not exist yet points at the pending row that stands in for it.
 
@@ -111,10 +111,11 @@ does not exist yet points at the pending row that stands in for it.
        light overshoots after a step from 1% at the slow corner.
      - serious
      - Shown at tt: the drive reaches the 20 nA clamp within 1 us of the
-       loop closing and the light overshoots to 140% to 190%. The boost onset
-       is raised to 9% FS (M2); the overshoot itself is not fixed.
-     - step bench at tt (failures, item 14); still open, pending row
-       boost_windup
+       loop closing and the light overshoots to 140% to 190%. A lead from fb
+       into the primary's Miller node now backs the drive off while the
+       light rises (M7); the slow corner is not run yet.
+     - step bench at tt (failures, items 14 and 21); the slow corner stays
+       open in the pending row boost_windup
    * - S3
      - The offset bench read its window before the loop had settled to
        its offset, about 21% short.
@@ -201,7 +202,40 @@ does not exist yet points at the pending row that stands in for it.
        the first overshoot kept it on, and the loop rang near 40 kHz around
        the command.
      - serious
-     - Boost onset at 0.9 and 0.1 of the tail (9% FS). The ringing is gone,
-       but the step still ends 4.5% FS low at tt.
-     - step bench at tt (failures, item 14); static_error and settling stay
-       pending
+     - Boost supply onset at 0.9 and 0.1 of the tail (9% FS). The ringing
+       is gone; the slow tail that was left came from M3 to M7.
+     - step bench at tt (failures, item 14)
+   * - M3
+     - The clamp's boost kill kept sourcing into t1 for microseconds after
+       the clamp let go, and the light stalled near 10% for 7 us.
+     - serious
+     - A 5 nA pull-up on the kill's diode node and a 1:1 kill mirror, which
+       trims boost 1 in proportion to the clamp's excess.
+     - step bench at tt (failures, item 18)
+   * - M4
+     - The class-AB boost conducted only past 0.3 V of error, leaving the
+       primary at about 0.2 mV/us between 10% and 30% FS of error.
+     - serious
+     - Boost devices of W/L 1 (onset near 0.15 V).
+     - step and rows benches at tt (failures, item 19)
+   * - M5
+     - The reset release raised the sense line by 3 mV, which the chain
+       read as 40% FS of darkness just as the loop closed.
+     - serious
+     - A dummy of the reset switch on the sense node, driven by rst.
+     - step bench at tt (failures, item 20); sensor_out bench
+   * - M6
+     - The drive switch's release moved the held gate by about 1.9 mV, 4.5%
+       FS of light, because drvb rises slowly through the shifter's keeper.
+     - serious
+     - Minimum drive switch and a 510 fF C_store; the dummy stays.
+     - rows bench at tt (failures, item 22)
+   * - M7
+     - With an integrating primary the drive stays at the clamp until the
+       light has passed the command, so the light overshoots while the OLED
+       capacitor still charges.
+     - serious
+     - C_lead of 200 fF from fb into the primary's Miller node, a lead on the
+       sensed light.
+     - step bench (60 kHz and 200 kHz) and rows bench at tt (failures, item
+       21); the corners come with the corner work

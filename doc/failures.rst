@@ -17,8 +17,9 @@ Each entry gives what failed, its cause and its fix.
    would have held every row about 24% FS dark. The leakage comes from the
    breakdown term of the diode model, which does not scale with area. The
    bench model now uses the kit's n-well/substrate junction ``ddnwpsub``
-   (13 pA at 3.3 V and 27 C, 0.65% FS), which still takes part of the 1% FS
-   static-error budget.
+   (13 pA at 3.3 V and 27 C in simulation, almost all of it the solver's
+   gmin across the model's four diode instances, so its own dark current is
+   not known from these runs).
 
 3. Bias taps off target
    The first vb and vcm resistors were sized from 1360 Ohm/sq alone and gave
@@ -131,9 +132,8 @@ Each entry gives what failed, its cause and its fix.
     0.8 and 0.2 of the tail still rang. An onset at 0.9 and 0.1 of the tail
     (9% FS) removed the ringing but leaves a slow tail: 168% at 24 us, 94% at
     40 us and 95.5% when drv opens (static error 4.5% FS, settling not
-    reached). This onset is kept. Not fixed: the large-signal response needs
-    either a pixel current that tracks the command during the OLED's charge
-    or a lead in the loop, which is left to the corner work.
+    reached). This onset is kept. The causes that later runs showed are in
+    items 18 to 21, and the lead of item 21 mends the response.
 
 15. Sliding slopes read the clock ripple as light
     The settling track took least-squares slopes of the sense line over
@@ -146,11 +146,20 @@ Each entry gives what failed, its cause and its fix.
 16. Column runs stop with 'timestep too small'
     The rows run at tt stopped at 82.2 us, naming the outer diode of the
     kit's ddnwpsub junction in pixel 0's photodiode while that pixel was in
-    reset, and a run with the boost removed stopped the same way at 6.8 us.
-    In the CI run of this release 18 of 56 column runs stopped the same way
-    (3 of 16 step, 5 of 16 overshoot, 8 of 16 offset and 2 of 4 rows runs),
-    most at the photodiode junction and one at the clock node ph1. The cause
-    is not found. Not fixed.
+    reset, and in one CI run 18 of 56 column runs stopped the same way (3 of
+    16 step, 5 of 16 overshoot, 8 of 16 offset and 2 of 4 rows runs). The
+    junction is not the cause. Sixteen of the seventeen stops read fall 0.5
+    to 0.9 ns into a 2 ns clock edge. A debugger on the offset run of sample
+    1 at tt showed one Newton trial at the ph1 edge at 6.58 us going to NaN
+    in every node, and every shorter retry starting from that NaN until the
+    step reached its minimum, so the device named in the message is only the
+    first check to trip. ``.options cshunt=1e-17`` (10 aF on every node) let
+    that run and three other stopped CI cases pass their stop, and moved
+    sense by at most 2.4 mV and fb by at most 29 mV against a solver spread
+    of 23 mV in fb between reltol 1e-4 and 1e-5. Five passing runs are weak
+    evidence, so the CI run of this release is the test of the fix (README,
+    section 3). The same work found that the column decks did not set
+    ``num_threads=1``; they now do.
 
 17. Filtering fb before its C_az
     fb carries 80 mV to 190 mV of clock-edge glitches, which reach the
@@ -160,3 +169,65 @@ Each entry gives what failed, its cause and its fix.
     50 mV to 60 mV, and a primary bench with 160 mV glitches on fb moved its
     input offset by only 10 mV. The ripple is not
     the cause of item 14, and the resistors were not kept.
+
+18. The clamp's boost kill held the boost off for microseconds
+    In the step at tt the light stalled near 10% from 7 us to 14 us with
+    0.8 V of error at the primary. The clamp had caught the first push of the
+    boost and pulled t1 to vdd through the kill mirror, whose diode node cq
+    then discharged only by its own subthreshold current, so the kill went on
+    sourcing into t1 for several microseconds, and t1 recovered with about
+    7 nA of excess into its 50 fF. A 5 nA pull-up on cq now releases the
+    kill when the clamp lets go, and the kill mirror is 1:1, so it trims
+    boost 1 in proportion to the clamp's excess instead of shutting it. Without
+    the kill the clamp did not hold the boost and the light reached 44 times
+    full scale.
+
+19. The class-AB boost started at 30% FS of error
+    The boost devices were W/L 1/30 against followers of W/L 30, so they
+    conducted only past nVt ln 900, about 0.3 V of error, while the divided
+    pair saturates at about 0.1 V. Between the two the primary slewed at
+    about 0.2 mV/us, and the light needed 20 us to fall from 118% to 102%.
+    Both boost devices are now W/L 1 (onset near 0.15 V, 0.3 nA idle each).
+    With the 200 fF lead of item 21, W/L 2 settled the light of the 60 kHz
+    step 3 us sooner in a hand run, but it was not run at 200 kHz with that
+    lead, and W/L 1 is the size that was run at both poles and in the rows
+    deck.
+
+20. The reset release read as 40% FS of darkness at loop close
+    When rst opened at cycle 24 the sense line rose 2.3 mV at once and
+    0.7 mV more over the next microsecond, which the chain reported as fb up
+    to 0.48 V above its dark value for about 1.5 us, just as drv closed at
+    cycle 27. The boost took that as a dark pixel and pushed the drive to the
+    clamp before any light was sensed. A dummy of the reset switch on the
+    sense node, driven by rst, now cancels the release, and the light starts
+    from the preset without a kick.
+
+21. Light overshoot with an integrating primary
+    With the drive at the 20 nA clamp while the OLED capacitor charges, the
+    light passes the command with the OLED still charging at full rate, and
+    the primary only turns once the error has changed sign. A capacitor
+    C_lead from fb into the primary's Miller node adds a lead on the sensed
+    light (C_lead/Cc of fb at the drive), so the drive backs off while the
+    light is still rising. Hand runs of the step deck at tt with boost
+    devices of W/L 2 gave, for 100, 150, 200 and 250 fF, light peaks of
+    135%, 120%, 110% and 103% at a 60 kHz OLED pole. At 200 kHz, 100 fF and
+    150 fF settled after a first peak near 215%, while 250 fF stayed in a
+    limit cycle (light between about 50% and 480%) with W/L 2 or W/L 1 boost
+    devices, and with 2.7 MOhm or 5.4 MOhm in series with C_lead. In the rows
+    deck the 70% row rang and was held 13% FS high with 150 fF. The kept pair is
+    200 fF with W/L 1 boost devices: in hand runs the light stayed within 1%
+    of the command from 29 us at 60 kHz and from 36 us at 200 kHz (first peak
+    253%), and the rows deck held its rows at -0.99% and +0.08% FS. These
+    are hand runs without cshunt, of the light for the steps and of the
+    sensed level for the rows; the CI run of this release gives the figures
+    that count (README, section 3).
+
+22. Drive switch release step
+    The rows run at tt held row 0 at 95.3% after regulating it to 99.8%:
+    when drv opened, the pixel's gate moved about 1.9 mV. The control level
+    shifters pull their outputs down fast and up through a weak keeper, so
+    drvb rises slowly and its overlap with the gate acts after the switch has
+    cut off. The switch is now of minimum size (0.3 um by 0.45 um) and C_store
+    is 510 fF, which left a step of about 1% FS toward brighter in the hand run. The dummy
+    stays: without it the held error was 5.8% FS.
+

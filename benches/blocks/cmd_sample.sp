@@ -42,7 +42,7 @@ vbsup bsup 0 {vdd}
 ibias bsup ibias 250n
 vhold hold 0 {vdd}
 vholdb holdb 0 0
-xload vdd 0 outp outn out ibias hold holdb primary
+xload vdd 0 outp outn out ibias hold holdb fb primary
 cwire out 0 1.5p
 .ic v(xload.g2)=2.33 v(xload.x)=0.526 v(xload.xz)=0.526
 

@@ -37,7 +37,7 @@ rfb  fb_source  fb  1k
 xcazp cmd inp cap_cmim w=25.6e-6 l=25.6e-6 m=1
 xcazn fb  inn cap_cmim w=25.6e-6 l=25.6e-6 m=1
 
-xdut vdd 0 inp inn out ibias hold holdb primary
+xdut vdd 0 inp inn out ibias hold holdb fb primary
 
 * ----------------------------------------------------------------------------
 * Drive line: wire, C_store and an M_drive replica

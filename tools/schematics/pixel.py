@@ -13,10 +13,11 @@ PORTS = [
 DEVICES = [
     # kind   name       nets                   size               reason
     ("pmos", "Mdrive",  "anode gate vdd vdd",  "w=4u l=2u",       "M_drive: IC about 0.1 at 10 nA, gm/I 24 /V"),
-    ("cmim", "Cstore",  "gate vdd",            "w=13u l=13u",     "C_store 255 fF to vdd, holds the gate"),
-    ("pmos", "Mdrv",    "gate drvb drive vdd", "w=1u l=0.5u",     "drive switch, PMOS for a line near vdd"),
-    ("pmos", "Mdrvd",   "gate drv gate vdd",   "w=0.5u l=0.5u",   "half-size dummy, opposite phase"),
+    ("cmim", "Cstore",  "gate vdd",            "w=18.4u l=18.4u", "C_store 510 fF to vdd: drv release step near 0.5% FS"),
+    ("pmos", "Mdrv",    "gate drvb drive vdd", "w=0.3u l=0.45u",  "drive switch, minimum: its overlap sets the release step"),
+    ("pmos", "Mdrvd",   "gate drv gate vdd",   "w=0.3u l=0.45u",  "dummy, opposite phase: 6% FS less release step"),
     ("pmos", "Mrst",    "pd rstb vdd vdd",     "w=0.5u l=0.5u",   "reset to vdd, small to keep injection low"),
+    ("pmos", "Mrstd",   "pd rst pd vdd",       "w=0.3u l=0.45u",  "dummy, cancels the release kick that reads as dark"),
     ("cmim", "Csense",  "pd gnd",              "w=17.5u l=17.5u", "sense cap 466 fF, 0.2 V swing at full scale"),
     ("nmos", "Mfollow", "vdd pd src gnd",      "w=2u l=1u",       "follower, 0.5 uA sink, gain about 0.85"),
     ("nmos", "Mseln",   "src sel sense gnd",   "w=1u l=0.5u",     "row select, NMOS half of the gate"),

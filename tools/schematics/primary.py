@@ -6,7 +6,7 @@ from sheet import Sheet
 
 PORTS = [
     ("iopin", "vdd"), ("iopin", "gnd"), ("ipin", "inp"), ("ipin", "inn"), ("opin", "out"),
-    ("iopin", "ibias"), ("ipin", "hold"), ("ipin", "holdb"),
+    ("iopin", "ibias"), ("ipin", "hold"), ("ipin", "holdb"), ("ipin", "lead"),
 ]
 
 DEVICES = [
@@ -74,8 +74,8 @@ DEVICES = [
     # class AB boost
     ("pmos",  "Mfln",    "gnd inn en en",       "w=30u l=1u ng=3",     "follower of inn, W/L 30, sets the boost onset"),
     ("pmos",  "Mflp",    "gnd inp ep ep",       "w=30u l=1u ng=3",     "follower of inp, W/L 30, sets the boost onset"),
-    ("pmos",  "Mbst1",   "n1 inp en en",        "w=0.3u l=9u",         "W/L 1/30: 0.4 uA at 1 V error, 20 pA idle"),
-    ("pmos",  "Mbst2",   "kb inn ep ep",        "w=0.3u l=9u",         "W/L 1/30: 0.3 uA at 1 V error, 20 pA idle"),
+    ("pmos",  "Mbst1",   "n1 inp en en",        "w=1u l=1u",           "W/L 1, 1/30 of the follower: onset near 0.15 V, 0.3 nA idle"),
+    ("pmos",  "Mbst2",   "kb inn ep ep",        "w=1u l=1u",           "matches Mbst1, the dimming boost"),
     ("nmos",  "Mkbd",    "kb kb gnd gnd",       "w=1u l=8u",           "boost 2 diode, long for low DIBL"),
     ("nmos",  "Mkbo",    "n1 kb gnd gnd",       "w=1u l=8u",           "boost 2 mirror out of the Miller node"),
 
@@ -92,6 +92,7 @@ DEVICES = [
     ("nmos",  "Mstage2", "g2 x gnd gnd",        "w=20u l=2u ng=2",     "W/L 10 at 380 nA, gm2 10 uS"),
     ("rhigh", "Rz",      "x xz",                "w=0.5e-6 l=120e-6",   "355 kOhm, Miller zero to the LHP near 120 kHz"),
     ("cmim",  "Cc",      "xz g2",               "w=57.7e-6 l=57.7e-6", "5.0 pF, f_u1 about 1 kHz"),
+    ("cmim",  "Clead",   "lead x",              "w=11.5e-6 l=11.5e-6", "200 fF from fb: drive backs off while the OLED charges"),
 
     # output follower
     ("pmos",  "Mfollow", "gnd g2 out out",      "w=20u l=1u ng=2",     "follower, own well, gm 10 uS drives 2 pF"),
@@ -103,7 +104,9 @@ DEVICES = [
     ("nmos",  "Mcout",   "x c gnd gnd",         "w=5u l=2u",           "clamp excess times 10 out of x"),
     ("nmos",  "Mckill",  "cq c gnd gnd",        "w=0.5u l=2u",         "clamp excess copy"),
     ("pmos",  "Mckd",    "cq cq vdd vdd",       "w=1u l=2u",           "diode of the boost kill"),
-    ("pmos",  "Mcko",    "t1 cq vdd vdd",       "w=10u l=2u",          "times 10 into t1, shuts boost 1 at the clamp"),
+    ("pmos",  "Mckr1",   "cqs pb vdd vdd",      "w=1u l=8u",           "5 nA pull-up, releases the kill as the clamp lets go"),
+    ("pmos",  "Mckr2",   "cq pb cqs vdd",       "w=1u l=8u",           "pull-up, series half"),
+    ("pmos",  "Mcko",    "t1 cq vdd vdd",       "w=1u l=2u",           "excess above 5 nA into t1, trims boost 1 in proportion"),
 ]
 
 
