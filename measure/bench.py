@@ -25,6 +25,7 @@ ROWS_STOP_S = CYCLE0_S + 2 * 256 * row.CLOCK_S
 SENSOR_LEVELS = sensor_out.LEVELS
 SENSE_CAP_F = 0.8e-12
 NGSPICE_MINUTES = 80
+RERUN_MAX_STEP_S = 19e-9
 
 # A hand-picked .options line after the corner's, for the convergence run
 OPTIONS_OVERRIDE = "COLUMN_SPICE_OPTIONS"
@@ -33,6 +34,10 @@ FALLBACK = "Transient op started"
 
 
 class SimulationFailed(RuntimeError):
+    pass
+
+
+class TimestepStop(SimulationFailed):
     pass
 
 
@@ -54,8 +59,11 @@ def _header_params(header):
 
 def check_log(text, deck):
     """Fail on an ngspice error, a stalled step or an operating point that fell back to a transient."""
+    stops = [line for line in text.splitlines() if re.match(r".*[Tt]imestep too small", line)]
+    if stops:
+        raise TimestepStop(f"ngspice on {deck} failed ({stops[0].strip()})")
     bad = [line for line in text.splitlines()
-           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted", line)]
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted", line)]
     if bad:
         raise SimulationFailed(f"ngspice on {deck} failed ({bad[0].strip()})")
     if FALLBACK in text:
@@ -116,20 +124,33 @@ def initial_conditions(gate, vdd, sensor=False):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
 
 
-def column(env, deck, name, values, ic):
+def column(env, deck, name, values, ic, rerun=False):
     """Run a column deck with the preset and the corner's parameters."""
     link = env["dir"] / "$root"
     if not link.exists():
         # d_cosim lower-cases its sim_args and does not expand $ROOT, so the
         # path "$root/build/rtl/sequencer_cosim.vvp" is made to resolve from here.
         link.symlink_to(ROOT)
-    lines = [f".include {env['header']}", f".include {env['netlist']}", f".include {BENCHES / (deck + '.sp')}",
-             *_header_params(env["header"]), ".param " + " ".join(f"{key}={value:.9g}" for key, value in values.items()),
-             ic]
-    override = os.environ.get(OPTIONS_OVERRIDE)
-    if override:
-        lines.append(f".options {override}")
-    return _run(env["dir"], name, lines)
+
+    def lines(given):
+        text = [f".include {env['header']}", f".include {env['netlist']}", f".include {BENCHES / (deck + '.sp')}",
+                *_header_params(env["header"]), ".param " + " ".join(f"{key}={value:.9g}" for key, value in given.items()),
+                ic]
+        override = os.environ.get(OPTIONS_OVERRIDE)
+        if override:
+            text.append(f".options {override}")
+        return text
+
+    try:
+        return _run(env["dir"], name, lines(values))
+    except TimestepStop as stop:
+        if not rerun:
+            raise
+        # A Newton trial at a clock edge can go to NaN, and no shorter retry
+        # recovers from it (failures, item 16). The row decks get one rerun
+        # on another grid of time points, and say so.
+        print(f"{name}: {stop}; run again with a maximum step of {RERUN_MAX_STEP_S * 1e9:.0f} ns", file=sys.stderr)
+        return _run(env["dir"], name, lines({**values, "max_step": RERUN_MAX_STEP_S}))
 
 
 def _print(figures, keys, folder=None):
@@ -169,7 +190,7 @@ def main(argv):
     print(f"gate_preset_v = {gate:.6g}")
     ic = initial_conditions(gate, vdd)
     if bench == "rows":
-        column(env, "rows", "rows", {"run_stop": ROWS_STOP_S}, ic)
+        column(env, "rows", "rows", {"run_stop": ROWS_STOP_S}, ic, rerun=True)
         data = waveform.read_wrdata(env["dir"] / "rows.txt", rows.NAMES)
         for index, (error, held) in enumerate(rows.held_errors(data, vddl)):
             print(f"held{index}_pct = {held:.4f}")
@@ -181,7 +202,7 @@ def main(argv):
         return 0
 
     command, preset_pct, printed = row.BENCHES[bench]
-    column(env, "row", bench, {"run_stop": ROW_STOP_S}, ic)
+    column(env, "row", bench, {"run_stop": ROW_STOP_S}, ic, rerun=True)
     data = waveform.read_wrdata(env["dir"] / "row.txt", row.NAMES)
     _print(row.figures(data, vddl, command, preset_pct), printed, env["dir"])
     if bench == "step":
