@@ -156,10 +156,14 @@ Each entry gives what failed, its cause and its fix.
     first check to trip. ``.options cshunt=1e-17`` (10 aF on every node) let
     that run and three other stopped CI cases pass their stop, and moved
     sense by at most 2.4 mV and fb by at most 29 mV against a solver spread
-    of 23 mV in fb between reltol 1e-4 and 1e-5. Five passing runs are weak
-    evidence, so the CI run of this release is the test of the fix (README,
-    section 3). The same work found that the column decks did not set
-    ``num_threads=1``; they now do.
+    of 23 mV in fb between reltol 1e-4 and 1e-5, and it is kept. It is not
+    a cure: the rows run at tt with it stopped the same way at 85.79 us,
+    where a hand run of the same circuit without it had finished. The step,
+    overshoot, offset and rows decks therefore run once more after such a
+    stop with a maximum step of 19 ns instead of 20 ns, which puts the time
+    points elsewhere, and the bench says so in its log. A second stop fails
+    the run. The cause of the NaN is not found. The same work found that the
+    column decks did not set ``num_threads=1``; they now do.
 
 17. Filtering fb before its C_az
     fb carries 80 mV to 190 mV of clock-edge glitches, which reach the

@@ -13,7 +13,7 @@ PORTS = [
 DEVICES = [
     # kind   name       nets                   size               reason
     ("pmos", "Mdrive",  "anode gate vdd vdd",  "w=4u l=2u",       "M_drive: IC about 0.1 at 10 nA, gm/I 24 /V"),
-    ("cmim", "Cstore",  "gate vdd",            "w=18.4u l=18.4u", "C_store 510 fF to vdd: drv release step near 0.5% FS"),
+    ("cmim", "Cstore",  "gate vdd",            "w=18.4u l=18.4u", "C_store 510 fF to vdd, halves the drv release step"),
     ("pmos", "Mdrv",    "gate drvb drive vdd", "w=0.3u l=0.45u",  "drive switch, minimum: its overlap sets the release step"),
     ("pmos", "Mdrvd",   "gate drv gate vdd",   "w=0.3u l=0.45u",  "dummy, opposite phase: 6% FS less release step"),
     ("pmos", "Mrst",    "pd rstb vdd vdd",     "w=0.5u l=0.5u",   "reset to vdd, small to keep injection low"),
