@@ -82,9 +82,9 @@ def _run(folder, name, lines):
         raise SimulationFailed(f"ngspice on {deck.name} ran out of time") from None
     text = done.stdout + done.stderr
     log.write_text(text)
+    check_log(text, deck.name)
     if done.returncode != 0:
         raise SimulationFailed(f"ngspice on {deck.name} failed (exit code {done.returncode}); see {log}")
-    check_log(text, deck.name)
     return text
 
 

@@ -94,3 +94,18 @@ def test_second_stop_and_other_failures_are_not_run_again(tmp_path, monkeypatch)
     with pytest.raises(bench.TimestepStop):
         bench.column(_column_env(tmp_path), "sensor_out", "sensor_out_1", {"sensor_stop": 1e-3}, ".ic")
     assert len(calls) == 1
+
+
+def test_a_timestep_stop_is_told_apart_from_other_exits(tmp_path, monkeypatch):
+    class Done:
+        def __init__(self, returncode, stdout):
+            self.returncode, self.stdout, self.stderr = returncode, stdout, ""
+
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 8.6e-05\n\ntran simulation(s) aborted\n"
+    monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: Done(1, stop))
+    with pytest.raises(bench.TimestepStop):
+        bench._run(tmp_path, "rows", [".title"])
+    monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: Done(1, "no netlist\n"))
+    with pytest.raises(bench.SimulationFailed, match="exit code 1") as failed:
+        bench._run(tmp_path, "rows", [".title"])
+    assert not isinstance(failed.value, bench.TimestepStop)

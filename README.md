@@ -7,7 +7,7 @@ This release is the second cut on transistors. The column starts from a DC opera
 ## 1 Block diagram
 
 ```
- vcmd,vref -[C_az]- (+) .  primary (integrator, hold, 20 nA clamp)         pixel row r
+ vcmd,vref -[C_az]- (+) .  primary (integrator, C_lead from fb, hold, clamp) pixel row r
                          >-- out -[loop TG]-- drive line -[drv r]- gate - M_drive -> anode - OLED
  fb -------[C_az]- (-) '                                     C_store                    | light x eta
    ^                                                                                     v
@@ -20,8 +20,8 @@ The blocks are listed in the following table.
 
 | Block | Cell | Function |
 |---|---|---|
-| pixel | cells/pixel.sch | M_drive (w 4 um, l 2 um), 255 fF C_store, drive switch with dummy, reset, 466 fF sense capacitor, follower and row select |
-| primary | cells/primary.sch | two-stage Miller integrator, current-divided input pair, boost, hold, M_drive replica clamp at 20 nA |
+| pixel | cells/pixel.sch | M_drive (w 4 um, l 2 um), 510 fF C_store, minimum drive switch with dummy, reset switch with dummy, 466 fF sense capacitor, follower and row select |
+| primary | cells/primary.sch | two-stage Miller integrator, current-divided input pair, class-AB boost, 200 fF lead from fb into the Miller node, hold, M_drive replica clamp at 20 nA |
 | fb_opamp | cells/fb_opamp.sch | two-stage Miller op-amp, 13.7 MHz on 1 pF, 1.5 uA |
 | fb_diff | cells/fb_diff.sch | switched-capacitor differentiator, tau_d 10 us |
 | fb_gain | cells/fb_gain.sch | switched-capacitor gain of 28, roll-off near 300 kHz |
