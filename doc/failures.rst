@@ -154,16 +154,17 @@ Each entry gives what failed, its cause and its fix.
     in every node, and every shorter retry starting from that NaN until the
     step reached its minimum, so the device named in the message is only the
     first check to trip. ``.options cshunt=1e-17`` (10 aF on every node) let
-    that run and three other stopped CI cases pass their stop, and moved
-    sense by at most 2.4 mV and fb by at most 29 mV against a solver spread
-    of 23 mV in fb between reltol 1e-4 and 1e-5, and it is kept. It is not
-    a cure: the rows run at tt with it stopped the same way at 85.79 us,
-    where a hand run of the same circuit without it had finished. The step,
-    overshoot, offset and rows decks therefore run once more after such a
-    stop with a maximum step of 19 ns instead of 20 ns, which puts the time
-    points elsewhere, and the bench says so in its log. A second stop fails
-    the run. The cause of the NaN is not found. The same work found that the
-    column decks did not set ``num_threads=1``; they now do.
+    that run and three other stopped CI cases pass their stop, but it is not
+    a cure: in the CI run of this release, which had it, the column runs still
+    stopped the same way (README, section 3), and three of the four step runs
+    at the cold corner lost their DC operating point with it. The deck of one
+    of them (eta 0.2, 60 kHz) found its operating point as DC without cshunt,
+    so cshunt was taken out after that run. The step, overshoot,
+    offset and rows decks now run once more after such a stop with a maximum
+    step of 19 ns instead of 20 ns, which puts the time points elsewhere, and
+    the bench says so in its log. A second stop fails the run. The cause of
+    the NaN is not found. The same work found that the column decks did not
+    set ``num_threads=1``; they now do.
 
 17. Filtering fb before its C_az
     fb carries 80 mV to 190 mV of clock-edge glitches, which reach the

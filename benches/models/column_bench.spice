@@ -14,10 +14,9 @@
 
 * The column has no operating point of its own with its switches open and the
 * loop wide open, so Newton needs more iterations and a weak shunt on every
-* node (0.03 pA at 3.3 V). Every node also gets 10 aF (cshunt): without it
-* about a third of the runs stopped with 'timestep too small' at a clock edge,
-* where one Newton trial went to NaN and no shorter retry recovered.
-.options rshunt=1e14 cshunt=1e-17 itl1=1000
+* node (0.03 pA at 3.3 V). cshunt is left out: it did not stop the NaN trials
+* of failures item 16, and it cost the operating point at the cold corner.
+.options rshunt=1e14 itl1=1000
 
 * ----------------------------------------------------------------------------
 * Supplies, clock, reference
