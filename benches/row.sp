@@ -14,15 +14,13 @@
 
 vvcmd vcmd_source 0 2.0
 
-.param max_step=20n
 .csparam run_stop={run_stop}
-.csparam max_step={max_step}
 
 .control
 set num_threads=1
 save v(xcolumn.sense) v(light0) v(xcolumn.l_az) v(xcolumn.l_drv0) i(vvdd) i(vvddl)
 + v(xcolumn.vcm) v(xcolumn.vb) v(xcolumn.fb)
-tran 20n $&run_stop 0 $&max_step
+tran 20n $&run_stop 0 20n
 wrdata row.txt v(xcolumn.sense) v(light0) v(xcolumn.l_az) v(xcolumn.l_drv0) i(vvdd) i(vvddl)
 + v(xcolumn.vcm) v(xcolumn.vb) v(xcolumn.fb)
 .endc

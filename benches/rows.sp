@@ -13,15 +13,13 @@
 * command: row 0 at 100%, row 1 at 70%, changed well after az of row 0
 vvcmd vcmd_source 0 pwl(0 2.0 20u 2.0 20.01u 1.7)
 
-.param max_step=20n
 .csparam run_stop={run_stop}
-.csparam max_step={max_step}
 
 .control
 set num_threads=1
 save v(xcolumn.sense) v(light0) v(light1) v(xcolumn.l_az) v(xcolumn.l_drv0) v(xcolumn.l_drv1)
 + v(xcolumn.l_sel1) v(xcolumn.vcm) v(xcolumn.vb) v(xcolumn.fb)
-tran 20n $&run_stop 0 $&max_step
+tran 20n $&run_stop 0 20n
 wrdata rows.txt v(xcolumn.sense) v(light0) v(light1) v(xcolumn.l_az) v(xcolumn.l_drv0) v(xcolumn.l_drv1)
 + v(xcolumn.l_sel1) v(xcolumn.vcm) v(xcolumn.vb) v(xcolumn.fb)
 .endc

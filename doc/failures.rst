@@ -159,11 +159,11 @@ Each entry gives what failed, its cause and its fix.
     stopped the same way (README, section 3), and three of the four step runs
     at the cold corner lost their DC operating point with it. The deck of one
     of them (eta 0.2, 60 kHz) found its operating point as DC without cshunt,
-    so cshunt was taken out after that run. The step, overshoot,
-    offset and rows decks now run once more after such a stop with a maximum
-    step of 19 ns instead of 20 ns, which puts the time points elsewhere, and
-    the bench says so in its log. A second stop fails the run. The cause of
-    the NaN is not found. The same work found that the column decks did not
+    so cshunt was taken out after that run. That run also had the
+    row decks run once more after a stop with a maximum step of 19 ns; of 21
+    such reruns 8 finished, but signoff took no value from a run whose log
+    names the first stop, so the rerun only cost CI time and was taken out
+    too. The cause of the NaN is not found. Not fixed. The same work found that the column decks did not
     set ``num_threads=1``; they now do.
 
 17. Filtering fb before its C_az

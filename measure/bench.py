@@ -25,7 +25,6 @@ ROWS_STOP_S = CYCLE0_S + 2 * 256 * row.CLOCK_S
 SENSOR_LEVELS = sensor_out.LEVELS
 SENSE_CAP_F = 0.8e-12
 NGSPICE_MINUTES = 80
-RERUN_MAX_STEP_S = 19e-9
 
 # A hand-picked .options line after the corner's, for the convergence run
 OPTIONS_OVERRIDE = "COLUMN_SPICE_OPTIONS"
@@ -124,33 +123,20 @@ def initial_conditions(gate, vdd, sensor=False):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
 
 
-def column(env, deck, name, values, ic, rerun=False):
+def column(env, deck, name, values, ic):
     """Run a column deck with the preset and the corner's parameters."""
     link = env["dir"] / "$root"
     if not link.exists():
         # d_cosim lower-cases its sim_args and does not expand $ROOT, so the
         # path "$root/build/rtl/sequencer_cosim.vvp" is made to resolve from here.
         link.symlink_to(ROOT)
-
-    def lines(given):
-        text = [f".include {env['header']}", f".include {env['netlist']}", f".include {BENCHES / (deck + '.sp')}",
-                *_header_params(env["header"]), ".param " + " ".join(f"{key}={value:.9g}" for key, value in given.items()),
-                ic]
-        override = os.environ.get(OPTIONS_OVERRIDE)
-        if override:
-            text.append(f".options {override}")
-        return text
-
-    try:
-        return _run(env["dir"], name, lines(values))
-    except TimestepStop as stop:
-        if not rerun:
-            raise
-        # A Newton trial at a clock edge can go to NaN, and no shorter retry
-        # recovers from it (failures, item 16). The row decks get one rerun
-        # on another grid of time points, and say so.
-        print(f"{name}: {stop}; run again with a maximum step of {RERUN_MAX_STEP_S * 1e9:.0f} ns", file=sys.stderr)
-        return _run(env["dir"], name, lines({**values, "max_step": RERUN_MAX_STEP_S}))
+    lines = [f".include {env['header']}", f".include {env['netlist']}", f".include {BENCHES / (deck + '.sp')}",
+             *_header_params(env["header"]), ".param " + " ".join(f"{key}={value:.9g}" for key, value in values.items()),
+             ic]
+    override = os.environ.get(OPTIONS_OVERRIDE)
+    if override:
+        lines.append(f".options {override}")
+    return _run(env["dir"], name, lines)
 
 
 def _print(figures, keys, folder=None):
@@ -190,7 +176,7 @@ def main(argv):
     print(f"gate_preset_v = {gate:.6g}")
     ic = initial_conditions(gate, vdd)
     if bench == "rows":
-        column(env, "rows", "rows", {"run_stop": ROWS_STOP_S}, ic, rerun=True)
+        column(env, "rows", "rows", {"run_stop": ROWS_STOP_S}, ic)
         data = waveform.read_wrdata(env["dir"] / "rows.txt", rows.NAMES)
         for index, (error, held) in enumerate(rows.held_errors(data, vddl)):
             print(f"held{index}_pct = {held:.4f}")
@@ -202,7 +188,7 @@ def main(argv):
         return 0
 
     command, preset_pct, printed = row.BENCHES[bench]
-    column(env, "row", bench, {"run_stop": ROW_STOP_S}, ic, rerun=True)
+    column(env, "row", bench, {"run_stop": ROW_STOP_S}, ic)
     data = waveform.read_wrdata(env["dir"] / "row.txt", row.NAMES)
     _print(row.figures(data, vddl, command, preset_pct), printed, env["dir"])
     if bench == "step":

@@ -48,54 +48,6 @@ def test_outside_signoff_fails(monkeypatch):
         bench._environment()
 
 
-def _column_env(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=3.3\n")
-    return {"dir": tmp_path, "header": header, "netlist": tmp_path / "cells.spice"}
-
-
-def test_row_deck_runs_again_once_after_a_timestep_stop(tmp_path, monkeypatch):
-    decks = []
-
-    def stops_once(folder, name, lines):
-        decks.append("\n".join(lines))
-        if len(decks) == 1:
-            raise bench.TimestepStop("ngspice on row.sp failed (Timestep too small)")
-        return "done"
-
-    monkeypatch.setattr(bench, "_run", stops_once)
-    assert bench.column(_column_env(tmp_path), "row", "step", {"run_stop": 4e-5}, ".ic", rerun=True) == "done"
-    assert len(decks) == 2
-    assert "max_step" not in decks[0] and "max_step=1.9e-08" in decks[1]
-
-
-def test_second_stop_and_other_failures_are_not_run_again(tmp_path, monkeypatch):
-    calls = []
-
-    def always(error):
-        def run(folder, name, lines):
-            calls.append(name)
-            raise error
-        return run
-
-    monkeypatch.setattr(bench, "_run", always(bench.TimestepStop("Timestep too small")))
-    with pytest.raises(bench.TimestepStop):
-        bench.column(_column_env(tmp_path), "row", "step", {"run_stop": 4e-5}, ".ic", rerun=True)
-    assert len(calls) == 2
-
-    calls.clear()
-    monkeypatch.setattr(bench, "_run", always(bench.SimulationFailed("exit code 1")))
-    with pytest.raises(bench.SimulationFailed):
-        bench.column(_column_env(tmp_path), "row", "step", {"run_stop": 4e-5}, ".ic", rerun=True)
-    assert len(calls) == 1
-
-    calls.clear()
-    monkeypatch.setattr(bench, "_run", always(bench.TimestepStop("Timestep too small")))
-    with pytest.raises(bench.TimestepStop):
-        bench.column(_column_env(tmp_path), "sensor_out", "sensor_out_1", {"sensor_stop": 1e-3}, ".ic")
-    assert len(calls) == 1
-
-
 def test_a_timestep_stop_is_told_apart_from_other_exits(tmp_path, monkeypatch):
     class Done:
         def __init__(self, returncode, stdout):

@@ -2,7 +2,7 @@
 
 hut-pixel-loop is one column of an optically regulated OLED-on-silicon microdisplay driver, an analog IP block for IHP SG13G2 on 3.3 V sg13_hv devices. It drives the selected pixel's OLED with up to 10 nA and servos the pixel photodiode's signal to the commanded level. The photodiode's ramp is differentiated by a switched-capacitor stage, scaled by a switched-capacitor gain stage, and compared with the sampled command by an integrating primary op-amp that sets the pixel's drive line. Every switched capacitor has a cap_cmim in parallel, so neither feedback op-amp is ever in open loop.
 
-This release is the second cut on transistors. The column starts from a DC operating point in its reset state and regulates, but after a step from 1% to full scale the light overshoots and ends about 5% FS from the command, so no row of the specification is met yet (section 3).
+This release is the third cut on transistors. The column starts from a DC operating point in its reset state and regulates at tt: the step from 1% to full scale settles within 40 us with 0.33% to 0.41% FS of static error over the OLED conditions, and the rows bench holds both rows within 1% FS. The corners, the 10% step's overshoot and the offset samples are not closed yet (section 3).
 
 ## 1 Block diagram
 
@@ -49,35 +49,37 @@ The project needs the following tools on PATH: ngspice 45 with d_cosim and Icaru
 
 ## 3 Results
 
-The row runs in this table are of the schematic at tt (27 C, 3.3 V, OLED pole 60 kHz, eta 0.2), from `signoff sim` on this release unless stated. In the step run the column starts from its DC reset state with vcm at 1.8008 V and holds vcm within 0.1 mV over the row. The light then overshoots to 168% about 24 us after cycle 0, because the pixel runs at the 20 nA clamp while the OLED capacitor charges, and ends at 95.5% when drv opens (doc/failures.rst, item 14).
+The figures in this table are of the schematic. The column rows come from the CI run of commit dbf73e3 on a clean clone (ROWS_CI below), which still had `.options cshunt=1e-17` in the column decks; cshunt was taken out after that run (doc/failures.rst, item 16), and the rows bench at tt was run again on the final sources with `signoff sim` (ROWS_TT below). The step rows at tt use the four OLED conditions of the specification (pole 60 kHz and 200 kHz, eta 0.2 and 0.4).
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Static error, 1% to 100% step | 1% FS | 4.48% FS (level 95.5%) | step, tt, measured again from its record with the clock-period slope |
-| Settling to 1% | 40 us | not reached in the row | same run |
-| Largest vcm slope, loop closed | 17 uV/us (project) | 48 uV/us | same run |
-| Analog column current | 12 uA with the sequencer | 9.87 uA without the sequencer | same run |
-| Held error, two rows | 2% FS | 0.93% and 0.09% at slow; 58% on the 70% row at fast; no value at tt and cold, where the run stopped on the photodiode junction | rows, all corners, CI run of this release |
-| Sense-line step at sel | 50 mV (project) | 37 mV at slow, 21 mV at fast | same runs |
-| fb from vcm when az opens | 0.3 V (project) | 0.013 V at slow, 0.11 V at fast | same runs |
-| Sensor-out linearity | 2% of reading | 2.79% (2.71% to 2.95% over the corners) | sensor_out, all corners, CI run of this release |
-| Feedback op-amp phase margin | 60 deg | 66.98 deg (fb_gain in phase 2 at fast) | stab, all corners, on the cells themselves |
-| Chain transfer against tau_d G k_avg | 0.5% (project) | 3.30% on the 0.34 mV/us ramp and 0.91% at full scale at tt, up to 4.03% at slow | chain, all corners, CI run of this release |
+| Static error, 1% to 100% step | 1% FS | 0.33% to 0.41% FS at tt; 2.9% to 3.8% FS at slow; 2.7% and 2.8% FS at fast (60 kHz); no value at cold and at fast with 200 kHz | step, CI run |
+| Settling to 1% | 40 us | 27.1 us to 35.1 us at tt; 31.7 us to 37.1 us at slow; 20.7 us and 23.1 us at fast (60 kHz) | step, CI run |
+| Overshoot of the 10% step | 20% | 465% to 1996% of the step | overshoot, CI run |
+| Largest vcm slope, loop closed | 17 uV/us (project) | 5.6 uV/us at tt, 60 kHz, eta 0.2; up to 138 uV/us at the other conditions | step, CI run |
+| Analog column current | 12 uA with the sequencer | 9.86 uA at tt without the sequencer | step, CI run |
+| Held error, two rows | 2% FS | ROWS_TT | ROWS_RUNS |
+| Sense-line step at sel | 50 mV (project) | LINE_STEP | same runs |
+| fb from vcm when az opens | 0.3 V (project) | FB_AZ | same runs |
+| Offset, 16 samples at tt | 4 mV sigma | 10.1 mV sigma from the 12 samples that ran (-23.7 mV to 12.6 mV); 4 samples stopped twice | offset, CI run |
+| Sensor-out linearity | 2% of reading | 2.83% at tt (2.77% to 2.95% over the corners) | sensor_out, CI run |
+| Feedback op-amp phase margin | 60 deg | STAB | stab, CI run, on the cells themselves |
+| Chain transfer against tau_d G k_avg | 0.5% (project) | CHAIN | chain, CI run |
 
-Every open item, with its reason, is listed in signoff/pending. The review findings and their cover are in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
+`make typical` on an earlier state of this work (150 fF in place of the 200 fF lead, otherwise the same circuit) printed 0.34% FS of static error and 26.7 us of settling. Every open item, with its reason, is listed in signoff/pending. The review findings and their cover are in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
 ## 4 Simulation cost
 
-The column costs about 8 s of CPU per simulated microsecond at tt with gear, reltol 1e-4 and `.options xtrtol=7`, against 25 s in the first cut. The 4-device control level shifters took about a third off, xtrtol=7 about half, and the DC operating point saves the 20 s to 40 s of a transient one. The table gives the CPU time of each bench at tt as measured in this release, from runs on a loaded 8-core machine.
+The column costs about 8 s of CPU per simulated microsecond at tt with gear, reltol 1e-4 and `.options xtrtol=7`, against 25 s in the first cut. The table gives the wall time of each bench's run at tt in the CI run, where eight runs shared the eight cores; a run that stopped with 'timestep too small' runs again once (doc/failures.rst, item 16), which this time doubles.
 
-| Bench | Runs in CI | Simulated time | CPU at tt |
+| Bench | Runs in CI | Simulated time | Wall time at tt in CI |
 |---|---|---|---|
-| step | 16 | 47.5 us | 6.1 min to 6.5 min |
-| overshoot | 16 | 47.5 us | about 6.3 min (same deck as step) |
-| offset | 16 samples | 47.5 us | about 6.3 min (same deck as step) |
-| rows | 4 | 102.5 us | 14.5 min (slow); the tt run stopped at 82 us |
-| sensor_out | 4 corners, 5 levels each | one ramp a level, stopped 5 mV after the 200 mV swing | 4.1 min (20 pA level 124 s); 4.2 min to 6.0 min at the other corners |
-| stab | 4 | AC | 5.5 s |
-| chain | 4 | 38 us | 55 s |
+| step | 16 | 47.5 us | 8.5 min to 8.7 min, with the preset |
+| overshoot | 16 | 47.5 us | 8.3 min (same deck as step) |
+| offset | 16 samples | 47.5 us | 7.2 min (sample 1) |
+| rows | 4 | 102.5 us | ROWS_TIME |
+| sensor_out | 4 corners, 5 levels each | one ramp a level, stopped 5 mV after the 200 mV swing | 3.5 min |
+| stab | 4 | AC | 5 s |
+| chain | 4 | 38 us | 52 s |
 
-With these runs the whole .ci/run on a clean clone, with an empty HOME, took 51 minutes on 8 cores (SIGNOFF OPEN, 60 tests passed); 18 of its 56 column runs stopped with 'timestep too small' (doc/failures.rst, item 16). `make convergence` was run once on this release: the step at tt gave 4.02% FS of static error with gear and reltol 1e-5 against 4.48% FS with the chosen options (the latter figure from the CI run, at the same conditions), 0.47% FS apart against a bound of 0.1% FS, and neither run settled, so the options are not confirmed and stand in signoff/pending.
+CI_TIME `make convergence` was started on this release and did not give a figure: its tight run (gear, reltol 1e-5) stopped with 'timestep too small' at 36.3 us, before the rerun of item 16 existed, so the solver options stay unconfirmed (signoff/pending).
