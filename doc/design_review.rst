@@ -34,9 +34,8 @@ does not exist yet points at the pending row that stands in for it.
      - serious
      - clr shorts the chain's feedback capacitors from sel off until
        cycle 4.
-     - rows bench (its 70% row follows a 100% row). The fix is not
-       enough yet: fb_diff leaves vcm after clr opens and fb sits at a
-       rail at az (failures, item 6); its rows stay pending.
+     - rows bench (its 70% row follows a 100% row): fb within 0.064 V of
+       vcm at az at tt and both rows held within 1% FS, with M1 and L3
    * - R3
      - The primary's input gate divides a command coupled through one
        C_az (4.8% FS).
@@ -90,8 +89,9 @@ does not exist yet points at the pending row that stands in for it.
      - Single-row benches from preset levels, a reduced sensor-out deck
        on the 100 kHz tester clock.
      - CPU table of the README. The column costs about 8 s of CPU per
-       simulated us at tt (25 s in the first cut), and the whole .ci/run on a
-       clean clone took 51 minutes on 8 cores.
+       simulated us at tt (25 s in the first cut). The whole .ci/run on a
+       clean clone took 78 minutes on 8 cores, over the aim, with every run
+       at full length and reruns after timestep stops (failures, item 16).
    * - R11
      - The column current missed vddl.
      - moderate

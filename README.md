@@ -49,7 +49,7 @@ The project needs the following tools on PATH: ngspice 45 with d_cosim and Icaru
 
 ## 3 Results
 
-The figures in this table are of the schematic. The column rows come from the CI run of commit dbf73e3 on a clean clone (ROWS_CI below), which still had `.options cshunt=1e-17` in the column decks; cshunt was taken out after that run (doc/failures.rst, item 16), and the rows bench at tt was run again on the final sources with `signoff sim` (ROWS_TT below). The step rows at tt use the four OLED conditions of the specification (pole 60 kHz and 200 kHz, eta 0.2 and 0.4).
+The figures in this table are of the schematic. The column rows come from the CI run of commit dbf73e3 on a clean clone ("CI run"), which still had `.options cshunt=1e-17` in the column decks and ran a row deck once more after a timestep stop. Both were taken out after that run (doc/failures.rst, item 16), and the rows bench at tt was then run on the final sources with `signoff sim` ("rows at tt"). The step rows at tt use the four OLED conditions of the specification (pole 60 kHz and 200 kHz, eta 0.2 and 0.4).
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -58,28 +58,28 @@ The figures in this table are of the schematic. The column rows come from the CI
 | Overshoot of the 10% step | 20% | 465% to 1996% of the step | overshoot, CI run |
 | Largest vcm slope, loop closed | 17 uV/us (project) | 5.6 uV/us at tt, 60 kHz, eta 0.2; up to 138 uV/us at the other conditions | step, CI run |
 | Analog column current | 12 uA with the sequencer | 9.86 uA at tt without the sequencer | step, CI run |
-| Held error, two rows | 2% FS | ROWS_TT | ROWS_RUNS |
-| Sense-line step at sel | 50 mV (project) | LINE_STEP | same runs |
-| fb from vcm when az opens | 0.3 V (project) | FB_AZ | same runs |
+| Held error, two rows | 2% FS | 0.92% and 0.39% FS at tt; 0.19% and 1.13% at fast; 3.91% and 0.07% at slow; no value at cold | rows at tt; the CI run for slow and fast |
+| Sense-line step at sel | 50 mV (project) | 11.6 mV at tt, 14.3 mV at slow, 11.5 mV at fast | same runs |
+| fb from vcm when az opens | 0.3 V (project) | 0.064 V at tt, 0.0025 V at slow, 0.114 V at fast | same runs |
 | Offset, 16 samples at tt | 4 mV sigma | 10.1 mV sigma from the 12 samples that ran (-23.7 mV to 12.6 mV); 4 samples stopped twice | offset, CI run |
 | Sensor-out linearity | 2% of reading | 2.83% at tt (2.77% to 2.95% over the corners) | sensor_out, CI run |
-| Feedback op-amp phase margin | 60 deg | STAB | stab, CI run, on the cells themselves |
-| Chain transfer against tau_d G k_avg | 0.5% (project) | CHAIN | chain, CI run |
+| Feedback op-amp phase margin | 60 deg | 66.98 deg (fb_gain in phase 2 at fast), up to 89.24 deg | stab, CI run, on the cells themselves |
+| Chain transfer against tau_d G k_avg | 0.5% (project) | 0.05% to 4.03% over corners and slopes (4.03% at slow) | chain, CI run |
 
 `make typical` on an earlier state of this work (150 fF in place of the 200 fF lead, otherwise the same circuit) printed 0.34% FS of static error and 26.7 us of settling. Every open item, with its reason, is listed in signoff/pending. The review findings and their cover are in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
 ## 4 Simulation cost
 
-The column costs about 8 s of CPU per simulated microsecond at tt with gear, reltol 1e-4 and `.options xtrtol=7`, against 25 s in the first cut. The table gives the wall time of each bench's run at tt in the CI run, where eight runs shared the eight cores; a run that stopped with 'timestep too small' runs again once (doc/failures.rst, item 16), which this time doubles.
+The column costs about 8 s of CPU per simulated microsecond at tt with gear, reltol 1e-4 and `.options xtrtol=7`, against 25 s in the first cut. The table gives the wall time of each bench's run at tt in the CI run, where eight runs shared the eight cores; a run that stopped with 'timestep too small' runs again once (doc/failures.rst, item 16), which doubled its time in that run.
 
 | Bench | Runs in CI | Simulated time | Wall time at tt in CI |
 |---|---|---|---|
 | step | 16 | 47.5 us | 8.5 min to 8.7 min, with the preset |
 | overshoot | 16 | 47.5 us | 8.3 min (same deck as step) |
 | offset | 16 samples | 47.5 us | 7.2 min (sample 1) |
-| rows | 4 | 102.5 us | ROWS_TIME |
+| rows | 4 | 102.5 us | 11.6 min for the first attempt; 15.0 min on the final sources (13.3 min of CPU) |
 | sensor_out | 4 corners, 5 levels each | one ramp a level, stopped 5 mV after the 200 mV swing | 3.5 min |
 | stab | 4 | AC | 5 s |
 | chain | 4 | 38 us | 52 s |
 
-CI_TIME `make convergence` was started on this release and did not give a figure: its tight run (gear, reltol 1e-5) stopped with 'timestep too small' at 36.3 us, before the rerun of item 16 existed, so the solver options stay unconfirmed (signoff/pending).
+The whole .ci/run of dbf73e3 on a clean clone, with an empty HOME and 8 cores, took 78 minutes (SIGNOFF OPEN, exit 0, 64 tests passed), over the 60-minute aim: every run now goes to its window's end, and the 21 reruns after timestep stops took about a quarter of its CPU time. The final sources were not put through a second whole CI run; after it only the column decks' options line (cshunt out), the rerun (out), the tests of the bench runner and the documents changed, and `make test` and the rows bench at tt were run on them. `make convergence` was started on this release and did not give a figure: its tight run (gear, reltol 1e-5) stopped with 'timestep too small' at 36.3 us, before the rerun of item 16 existed, so the solver options stay unconfirmed (signoff/pending).
