@@ -36,10 +36,6 @@ class SimulationFailed(RuntimeError):
     pass
 
 
-class TimestepStop(SimulationFailed):
-    pass
-
-
 def _environment():
     try:
         return {
@@ -58,11 +54,8 @@ def _header_params(header):
 
 def check_log(text, deck):
     """Fail on an ngspice error, a stalled step or an operating point that fell back to a transient."""
-    stops = [line for line in text.splitlines() if re.match(r".*[Tt]imestep too small", line)]
-    if stops:
-        raise TimestepStop(f"ngspice on {deck} failed ({stops[0].strip()})")
     bad = [line for line in text.splitlines()
-           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted", line)]
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted", line)]
     if bad:
         raise SimulationFailed(f"ngspice on {deck} failed ({bad[0].strip()})")
     if FALLBACK in text:

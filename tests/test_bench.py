@@ -48,16 +48,15 @@ def test_outside_signoff_fails(monkeypatch):
         bench._environment()
 
 
-def test_a_timestep_stop_is_told_apart_from_other_exits(tmp_path, monkeypatch):
+def test_a_failed_run_names_its_stop_before_the_exit_code(tmp_path, monkeypatch):
     class Done:
         def __init__(self, returncode, stdout):
             self.returncode, self.stdout, self.stderr = returncode, stdout, ""
 
     stop = "doAnalyses: TRAN:  Timestep too small; time = 8.6e-05\n\ntran simulation(s) aborted\n"
     monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: Done(1, stop))
-    with pytest.raises(bench.TimestepStop):
+    with pytest.raises(bench.SimulationFailed, match="Timestep too small; time = 8.6e-05"):
         bench._run(tmp_path, "rows", [".title"])
     monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: Done(1, "no netlist\n"))
-    with pytest.raises(bench.SimulationFailed, match="exit code 1") as failed:
+    with pytest.raises(bench.SimulationFailed, match="exit code 1"):
         bench._run(tmp_path, "rows", [".title"])
-    assert not isinstance(failed.value, bench.TimestepStop)
