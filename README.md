@@ -82,4 +82,4 @@ The column costs about 8 s of CPU per simulated microsecond at tt with gear, rel
 | stab | 4 | AC | 5 s |
 | chain | 4 | 38 us | 52 s |
 
-The whole .ci/run of dbf73e3 on a clean clone, with an empty HOME and 8 cores, took 78 minutes (SIGNOFF OPEN, exit 0, 64 tests passed), over the 60-minute aim: every run now goes to its window's end, and the 21 reruns after timestep stops took about a quarter of its CPU time. The final sources were not put through a second whole CI run; after it only the column decks' options line (cshunt out), the rerun (out), the tests of the bench runner and the documents changed, and `make test` and the rows bench at tt were run on them. `make convergence` was started on this release and did not give a figure: its tight run (gear, reltol 1e-5) stopped with 'timestep too small' at 36.3 us, before the rerun of item 16 existed, so the solver options stay unconfirmed (signoff/pending).
+The whole .ci/run of dbf73e3 on a clean clone, with an empty HOME and 8 cores, took 78 minutes (SIGNOFF OPEN, exit 0, 64 tests passed), over the 60-minute aim: every run now goes to its window's end, and the 21 reruns after timestep stops took about a quarter of its CPU time. The final sources were not put through a second whole CI run; after it only the column decks' options line (cshunt out), the rerun (out), the order of the log check and the exit code in measure/bench.py, its tests and the documents changed, and `make test` and the rows bench at tt were run on them. `make convergence` was started on this release and did not give a figure: its tight run (gear, reltol 1e-5) stopped with 'timestep too small' at 36.3 us, before the rerun of item 16 existed, so the solver options stay unconfirmed (signoff/pending).
