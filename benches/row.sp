@@ -12,6 +12,9 @@
 
 .include models/column_bench.spice
 
+* time points through each clock edge (models/clock.spice)
+xsteps 0 clock_steps period={clock_period}
+
 vvcmd vcmd_source 0 2.0
 
 .csparam run_stop={run_stop}

@@ -10,6 +10,9 @@
 
 .include models/column_bench.spice
 
+* time points through each clock edge (models/clock.spice)
+xsteps 0 clock_steps period={clock_period}
+
 * command: row 0 at 100%, row 1 at 70%, changed well after az of row 0
 vvcmd vcmd_source 0 pwl(0 2.0 20u 2.0 20.01u 1.7)
 
