@@ -12,12 +12,17 @@ SETTLE_US = 1.0
 
 
 def compare(tight, chosen):
-    """Differences of static error and settling time, and whether both are inside their bounds."""
+    """Differences of static error and settling time, and whether both are inside their bounds.
+
+    The static error is compared with its sign, through the settled level:
+    static_error_pct is its size only, so two runs on either side of the
+    command would look closer than they are.
+    """
     for name, figures in (("tight", tight), ("chosen", chosen)):
-        for key in ("static_error_pct", "settle_us"):
+        for key in ("level_pct", "settle_us"):
             if not math.isfinite(figures.get(key, math.nan)):
                 raise ValueError(f"the {name} run has no finite {key}")
-    error = abs(tight["static_error_pct"] - chosen["static_error_pct"])
+    error = abs(tight["level_pct"] - chosen["level_pct"])
     settle = abs(tight["settle_us"] - chosen["settle_us"])
     return error, settle, error <= STATIC_ERROR_PCT and settle <= SETTLE_US
 
@@ -29,8 +34,8 @@ def main(argv):
     try:
         error, settle, inside = compare(tight, chosen)
     except ValueError as missing:
-        print(f"static_error_pct   tight {tight.get('static_error_pct', math.nan):10.4f}   "
-              f"chosen {chosen.get('static_error_pct', math.nan):10.4f}")
+        print(f"level_pct          tight {tight.get('level_pct', math.nan):10.4f}   "
+              f"chosen {chosen.get('level_pct', math.nan):10.4f}")
         print(f"convergence: cannot compare, {missing}")
         return 1
     for key in ("static_error_pct", "settle_us", "level_pct"):
