@@ -20,9 +20,13 @@ vvcmd vcmd_source 0 1.0
 * ----------------------------------------------------------------------------
 * Each clock edge cuts the step to a fraction of a nanosecond, from where it
 * can only double, so about 18 points per edge set the cost and the maximum
-* step is left above the gaps between edges. Gear with these steps damps the
-* 4.4 MHz limit cycle of fb_gain with clr closed, which trap or steps below
-* 10 ns sustain at 2 mV p-p on the pad for several times the points.
+* step is left above the gaps between edges. Steps below 10 ns sustained the
+* 4.4 MHz limit cycle of fb_gain with clr closed at 2 mV p-p on the pad for
+* several times the points. With these steps trap, the column's method,
+* gave the same run as gear at tt: 2.833% against 2.835% of linearity,
+* 2419 against 2465 points at the 2 nA level, and 1.1 mV against 1.2 mV
+* p-p about a quadratic fit of the pad's ramp (signoff sim of sensor_out
+* at tt, each method).
 .options reltol=3e-4
 .tran 1u {sensor_stop} 0 {clock_period/2}
 

@@ -7,7 +7,7 @@ design_review.rst     review findings of the column plan and their cover
 
 The plan was reviewed before design, and a second reading of it brought four
 more cases (S1 to S4). The waveforms of the first column on transistors gave
-L1 to L7, and the work on them gave M1 to M7. Each finding is listed below with
+L1 to L7, and the work on them gave M1 to M8. Each finding is listed below with
 its severity, the fix taken and the run that covers it. A finding whose test
 does not exist yet points at the pending row that stands in for it.
 
@@ -239,3 +239,11 @@ does not exist yet points at the pending row that stands in for it.
        sensed light.
      - step bench (60 kHz and 200 kHz) and rows bench at tt (failures, item
        21); the corners come with the corner work
+   * - M8
+     - Column runs stopped with 'timestep too small' at clock edges: a step
+       of some tenths of a nanosecond across the clock level shifters' flip
+       left Newton swinging until the PSP devices returned NaN.
+     - serious
+     - The 5 MHz column decks put breakpoints every 0.25 ns through the
+       middle of each clock edge (clock_steps); the clock is unchanged.
+     - offset bench at tt, 16 of 16 samples to their end (failures, item 16)

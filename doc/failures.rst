@@ -144,27 +144,41 @@ Each entry gives what failed, its cause and its fix.
     the line over whole clock periods.
 
 16. Column runs stop with 'timestep too small'
-    The rows run at tt stopped at 82.2 us, naming the outer diode of the
-    kit's ddnwpsub junction in pixel 0's photodiode while that pixel was in
-    reset, and in one CI run 18 of 56 column runs stopped the same way (3 of
-    16 step, 5 of 16 overshoot, 8 of 16 offset and 2 of 4 rows runs). The
-    junction is not the cause. Sixteen of the seventeen stops read fall 0.5
-    to 0.9 ns into a 2 ns clock edge. A debugger on the offset run of sample
-    1 at tt showed one Newton trial at the ph1 edge at 6.58 us going to NaN
-    in every node, and every shorter retry starting from that NaN until the
-    step reached its minimum, so the device named in the message is only the
-    first check to trip. ``.options cshunt=1e-17`` (10 aF on every node) let
-    that run and three other stopped CI cases pass their stop, but it is not
-    a cure: in the CI run of this release, which had it, the column runs still
-    stopped the same way (README, section 3), and three of the four step runs
-    at the cold corner lost their DC operating point with it. The deck of one
-    of them (eta 0.2, 60 kHz) found its operating point as DC without cshunt,
-    so cshunt was taken out after that run. That run also had the
-    row decks run once more after a stop with a maximum step of 19 ns; of 21
-    such reruns 8 finished, but signoff took no value from a run whose log
-    names the first stop, so the rerun only cost CI time and was taken out
-    too. The cause of the NaN is not found. Not fixed. The same work found that the column decks did not
-    set ``num_threads=1``; they now do.
+    In one CI run 18 of 56 column runs stopped with 'timestep too small', and
+    in the CI run of dbf73e3 21 of 56; on commit 6242ead, 7 of 13 samples of
+    the offset bench at tt stopped (signoff sim; three more were cut off
+    before their end and are not counted). The device that the message names (the photodiode
+    junction, the OLED diode) is not the cause. Every stop falls 0.5 to
+    1.4 ns into a 2 ns clock edge, six of seven on a ph2 edge and one on the
+    falling ph1 edge. To see what failed, the kit's psp103 module was run
+    behind a small OSDI wrapper, built for this outside the project, which
+    logged each PSP instance's node voltages and residuals on every Newton
+    iteration. On the stopping samples 5, 10 and 11 at tt it showed the same
+    sequence each time: at a step of some tenths of a nanosecond across the
+    edge, Newton swung for about ten iterations on the clock level shifter's
+    latch nodes and on its output net (the gates of the chain's switches),
+    for example 0.73 V, 1.46 V, then 188 V on ph1b, then drove every node to
+    hundreds of kilovolts, where a PSP device returned NaN. The kit's PSP
+    has no limiting of its own, and ngspice starts each shorter retry from
+    the last iterate, so from then on every retry is NaN until the step
+    reaches its minimum. Fix: the 5 MHz column decks place breakpoints every
+    0.25 ns from 0.5 ns to 1.75 ns into each clock edge (models/clock.spice,
+    clock_steps), so no step across the shifters' flip is longer than
+    0.25 ns; the clock waveform is the same. With it the 12 samples run
+    (7 that had stopped, 3 not run before and 2 that had finished) all
+    finished, at about 6% less CPU (330 s to 355 s against 370 s to 390 s
+    each). The steps also move the figure: sample 1's offset went from
+    4.4 mV to -2.4 mV and sample 4's from 9.9 mV to 9.5 mV, which is what
+    the convergence run has to bound (signoff/pending, solver_options). Before this, ``.options
+    cshunt=1e-17`` and a rerun with a 19 ns maximum step were tried in the
+    CI run of dbf73e3 and taken out: cshunt cost the DC operating point at
+    cold and did not stop the NaN, and signoff takes no value from a run
+    whose log names a stop. A 10 fF capacitor on each latch node of the
+    clock shifter was also tried on 4 stopped samples: 3 finished, and it
+    moved the offset by about 20 mV, so it was not kept. ``.options itl4``
+    of 5 or 20 left the stops where they were.
+    The same work found that the column decks did not set
+    ``num_threads=1``; they now do.
 
 17. Filtering fb before its C_az
     fb carries 80 mV to 190 mV of clock-edge glitches, which reach the
