@@ -250,3 +250,17 @@ Each entry gives what failed, its cause and its fix.
     is 510 fF, which left a step of about 1% FS toward brighter in the hand run. The dummy
     stays: without it the held error was 5.8% FS.
 
+23. Drive runaway at the fast corner with a 200 kHz pole
+    The step run at fast (3.6 V) with a 200 kHz OLED pole and eta 0.4
+    stopped with 'timestep too small' at 11.7 us, naming the sense node
+    pd0, on b52caef (signoff sim of the step bench at cold and fast). Its
+    waveforms, rerun with the drive line, the pixel gate and pd0 saved:
+    the gate sat at 3.01 V at 8 us with 40 nA in the OLED (8 times full
+    scale), fell to 2.72 V by 9 us, 0.88 V below the supply, and the OLED
+    drew 2.2 uA; the photocurrent then pulled pd0 below ground (-0.29 V at
+    11.7 us), where the stop came. It is not a stop of item 16: the PSP
+    wrapper logged no wild iterate and no NaN. So the 20 nA replica clamp
+    did not hold the gate at that corner; why is not shown yet. Not fixed
+    (signoff/pending, fast_drive_runaway). The other three fast runs
+    finished at 1.15% to 1.18% FS of static error.
+
