@@ -20,14 +20,15 @@ vvcmd vcmd_source 0 1.0
 * ----------------------------------------------------------------------------
 * Each clock edge cuts the step to a fraction of a nanosecond, from where it
 * can only double, so about 18 points per edge set the cost and the maximum
-* step is left above the gaps between edges. Steps below 10 ns sustained the
-* 4.4 MHz limit cycle of fb_gain with clr closed at 2 mV p-p on the pad for
-* several times the points. With these steps trap, the column's method,
-* gave the same run as gear at tt: 2.833% against 2.835% of linearity,
-* 2419 against 2465 points at the 2 nA level, and 1.1 mV against 1.2 mV
-* p-p about a quadratic fit of the pad's ramp (signoff sim of sensor_out
-* at tt, each method).
-.options reltol=3e-4
+* step is left above the gaps between edges. Gear with these steps damps the
+* 4.4 MHz limit cycle of fb_gain with clr closed, which trap or steps below
+* 10 ns sustain at 2 mV p-p on the pad for several times the points, so this
+* deck keeps gear where the column decks use trap. At tt the two methods
+* gave the same run (2.833% against 2.835% of linearity, 2419 against 2465
+* points at 2 nA; signoff sim of sensor_out at tt with each), but at cold
+* the trap run of the 20 pA level had not finished after 20 minutes in the
+* CI run of d4e0e9e.
+.options method=gear reltol=3e-4
 .tran 1u {sensor_stop} 0 {clock_period/2}
 
 * The run stops 5 mV past the 200 mV swing of measure/sensor_out.py after
