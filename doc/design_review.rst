@@ -88,10 +88,10 @@ does not exist yet points at the pending row that stands in for it.
      - serious
      - Single-row benches from preset levels, a reduced sensor-out deck
        on the 100 kHz tester clock.
-     - CPU table of the README. The column costs about 8 s of CPU per
-       simulated us at tt (25 s in the first cut). The whole .ci/run on a
-       clean clone took 78 minutes on 8 cores, over the aim, with every run
-       at full length and reruns after timestep stops (failures, item 16).
+     - CPU table of the README. The column costs about 6 s of CPU per
+       simulated us at tt (25 s in the first cut). The whole .ci/run of
+       13c74b9 on a clean clone took 42.2 minutes on 8 cores with every
+       run at full length.
    * - R11
      - The column current missed vddl.
      - moderate
@@ -175,7 +175,9 @@ does not exist yet points at the pending row that stands in for it.
      - serious
      - xtrtol=7, a DC operating point, 4-device control level shifters and
        8-device clock shifters, runs ending at their windows; the solver
-       options are chosen by ``make convergence``.
+       options are chosen by ``make convergence``: trap at reltol 1e-4,
+       0.0998% FS from gear at reltol 1e-5 (bound 0.1%) and the same
+       settling, on b52caef.
      - CPU table of the README, ``make convergence``, CI's time
    * - L6
      - The stab bench copied the chain stages by hand.

@@ -63,7 +63,11 @@ Each entry gives what failed, its cause and its fix.
    with the 2 ns edges, the 130 nm clock gates and the level shifters, and
    the cost did not fall with a larger tmax, trtol or the trapezoidal method.
    reltol of 1e-3 or 3e-4 stopped the run with 'timestep too small'. A full
-   set of column runs would take about 2.4 hours on 8 cores.
+   set of column runs would take about 2.4 hours on 8 cores. Fixed in
+   steps: 4-device control level shifters, xtrtol=7, a DC operating point,
+   and, once the breakpoints of item 16 cut the rejected steps, trap at
+   reltol 1e-4 (chosen by ``make convergence``), about 6 s per simulated us
+   at tt. The whole CI run of 13c74b9 took 42.2 minutes on 8 cores.
 
 8. vb and vcm moved at az
    vb was a tap of the vcm resistor string, 1.6 MOhm to ground. The charge
