@@ -64,6 +64,23 @@ typical: build packages
 	    { echo "make typical: the step run at tt gave no figures"; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Loop model
+# ----------------------------------------------------------------------------
+
+# Block fits at tt, the model's runs and the transistor step it is compared
+# with (about 8 CPU-minutes, most of it the transistor step). phase_margin
+# and model_agreement rows that miss make signoff sim exit non-zero, so only
+# a run that wrote no figures stops the target.
+MODEL_RUN := build/signoff/column.sim.model/spec/model
+
+.PHONY: model
+model: build packages
+	rm -f $(MODEL_RUN)/*/figures.json
+	-signoff sim signoff/column.toml model --corner tt
+	@test -s $(MODEL_RUN)/tt/figures.json || \
+	    { echo "make model: the model bench at tt gave no figures"; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Solver settings
 # ----------------------------------------------------------------------------
 

@@ -22,9 +22,9 @@ vvcmd vcmd_source 0 2.0
 .control
 set num_threads=1
 save v(xcolumn.sense) v(light0) v(xcolumn.l_az) v(xcolumn.l_drv0) i(vvdd) i(vvddl)
-+ v(xcolumn.vcm) v(xcolumn.vb) v(xcolumn.fb)
++ v(xcolumn.vcm) v(xcolumn.vb) v(xcolumn.fb) v(xcolumn.drive) v(xcolumn.xpixel0.gate)
 tran 20n $&run_stop 0 20n
 wrdata row.txt v(xcolumn.sense) v(light0) v(xcolumn.l_az) v(xcolumn.l_drv0) i(vvdd) i(vvddl)
-+ v(xcolumn.vcm) v(xcolumn.vb) v(xcolumn.fb)
++ v(xcolumn.vcm) v(xcolumn.vb) v(xcolumn.fb) v(xcolumn.drive) v(xcolumn.xpixel0.gate)
 .endc
 .end

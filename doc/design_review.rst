@@ -7,7 +7,9 @@ design_review.rst     review findings of the column plan and their cover
 
 The plan was reviewed before design, and a second reading of it brought four
 more cases (S1 to S4). The waveforms of the first column on transistors gave
-L1 to L7, and the work on them gave M1 to M8. Each finding is listed below with
+L1 to L7, and the work on them gave M1 to M8. The design review's reading of
+the regulating column gave V1 to V9, of which the loop model answers V3, and
+building the model gave N1 to N3. Each finding is listed below with
 its severity, the fix taken and the run that covers it. A finding whose test
 does not exist yet points at the pending row that stands in for it.
 
@@ -249,3 +251,31 @@ does not exist yet points at the pending row that stands in for it.
      - The 5 MHz column decks put breakpoints every 0.25 ns through the
        middle of each clock edge (clock_steps); the clock is unchanged.
      - offset bench at tt, 16 of 16 samples to their end (failures, item 16)
+   * - V3
+     - The loop rings near 290 kHz at cold with a 200 kHz pole and eta 0.4,
+       and no bench showed the loop's phase margin.
+     - serious
+     - The real-number loop model, fitted from block runs at each corner,
+       prints the least phase margin over the OLED conditions; the lead,
+       boost and clamp are redesigned on it in the next work.
+     - model bench, pm_deg at every corner (phase_margin pending: 39.1 deg
+       at cold)
+   * - N1
+     - A model of the primary from steps of the error with hold open started
+       every row 300 times too fast, because the boost does not act on an
+       error present while hold is asserted.
+     - serious
+     - Held-start rate and step tables from the column's sequence.
+     - model bench, model_agreement (failures, item 24)
+   * - N2
+     - A flat lead from fb hid the ring at cold.
+     - serious
+     - The lead's zero and pole from the area of its step's excess.
+     - model bench, model_ring_khz at cold (failures, item 25)
+   * - N3
+     - The model's hard clamp floor keeps the drive at the clamp where the
+       transistors' clamp bounces and lets the lead lift the line, so the
+       model overshoots at fast.
+     - moderate
+     - Not fixed: the clamp's loop is to be modelled from its block run.
+     - model_agreement pending at fast (failures, item 27)

@@ -268,3 +268,51 @@ Each entry gives what failed, its cause and its fix.
     (signoff/pending, fast_drive_runaway). The other three fast runs
     finished at 1.15% to 1.18% FS of static error.
 
+
+24. Loop model: the row start ran 300 times too fast
+    The first model took the primary's rate from steps of the error applied
+    with hold open: at e = -1 V g2 falls at 14.5 V/us (tt) because the
+    class-AB boost acts within 50 ns. In the column the error of a new row is
+    already at the primary's inputs for 1 us before hold opens, and the step
+    run at tt shows the drive line slewing at about 55 mV/us. A block run of
+    the primary in that sequence (hand run at tt) gave the same slew, 45
+    mV/us, with the Miller node x flat at 0.548 V and no boost. The fit now
+    measures a second table in the column's sequence (model_primary_held),
+    and the model integrates at it until the error changes sign or the
+    clamp engages.
+
+25. Loop model: no ring at cold
+    With the lead as a flat C_lead/Cc the model's step at cold with 200 kHz
+    and eta 0.4 settled, where the transistors ring near 281 kHz. The
+    primary's lead step (fb falling 0.2 V with hold asserted) shows g2
+    kicking to about seven times its settled move within 0.15 us before
+    settling to k_lead = 0.0396. The fit now gives the lead a zero and a
+    pole whose spacing is the area of that excess (0.53 us at tt, 1.04 us
+    at cold). With it the model rings at cold at 259 kHz, 95% of its mean
+    from peak to peak. A least-squares fit of the zero and pole alone
+    followed the fast kick of opposite sign in the first 50 ns at fast and
+    returned no lead there; the area is what counts below 1 MHz, and with it
+    the model's settling at cold came to 7.0% of the transistors' (10.8%
+    with the least-squares fit) and at fast to 16.7% (21.4%).
+
+26. Loop model: the held primary's start
+    The column decks start the primary from fixed node voltages (x at 0.526
+    V, g2 0.59 V below the line), which at cold lie 74 mV of g2 off its held
+    operating point, so the drive line sat 75 mV higher when the loop closed
+    than the model's. A block run from those initial conditions
+    (model_primary_start) now gives the shift and its time constant. The
+    model's settling at cold moved from 18.4% off the transistors' to 10.8%.
+
+27. Loop model: the clamp's dynamics
+    At fast the model settles 16.7% later than the transistors (model runs
+    of this release). The model's light overshoots to about 175% while the
+    drive line stays on the clamp's floor; in the transistor run the line
+    bounces off the clamp and rises with the lead, and the light stays within
+    3% of its final level. The primary's own held run at fast shows the clamp as an
+    underdamped loop (out 25 mV below the clamp level, then 16 mV above it
+    within 1 us), which the model's hard floor does not have. Reading the
+    held tables at the error applied to the sampler, instead of behind the
+    primary's input pole, made it worse (cold 14.6%, the overshoot at tt
+    282% against 761%); holding the integrator while the error kept its
+    sign left the light at 70% to 82%. Not fixed (signoff/pending,
+    model_agreement).

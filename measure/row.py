@@ -12,7 +12,7 @@ RAMP_CYCLE = 24
 LOOP_CYCLE = 27
 TRACK_PERIODS = 5
 BAND_PCT = 1.0
-NAMES = ["sense", "light", "az", "drv", "idd", "iddl", "vcm", "vb", "fb"]
+NAMES = ["sense", "light", "az", "drv", "idd", "iddl", "vcm", "vb", "fb", "drive", "gate"]
 
 
 def cycle_zero(data, vddl):

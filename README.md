@@ -43,13 +43,14 @@ Two commands set up and check a fresh machine. Each installs the Python packages
 |---|---|
 | `make typical` | builds the netlists and the sequencer, and runs the step bench at 27 C and 3.3 V (tt), printing settling time and static error |
 | `make test` | builds everything from source and runs the pytest suite of the measurements |
+| `make model` | fits the loop model at tt from its block runs, and prints its parameters, phase margin and settling beside the transistor step's (about 8 minutes of CPU, most of it the transistor step) |
 | `make convergence` | runs the step bench at tt with the chosen solver options and with gear and reltol 1e-5, and compares static error (through the settled level) and settling (about 16 minutes) |
 
-The project needs the following tools on PATH: ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog 13, xschem, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending. CI (.ci/run) runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+The project needs the following tools on PATH: ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog 13 (also for the loop model), xschem, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending. CI (.ci/run) runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 ## 3 Results
 
-The figures in this table are of the schematic, from the CI run of commit 13c74b9 on a clean clone ("CI run"). The step rows use the four OLED conditions of the specification (pole 60 kHz and 200 kHz, eta 0.2 and 0.4). After that run only the documents changed.
+The figures in this table are of the schematic, from the CI run of commit 13c74b9 on a clean clone ("CI run"), except the two rows of the loop model, which come from `signoff sim` of the model bench at each corner on this release ("model runs", section 4). The step rows use the four OLED conditions of the specification (pole 60 kHz and 200 kHz, eta 0.2 and 0.4). Since that CI run the circuit has not changed; the loop model, its bench and two saved nodes of the row deck were added.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -64,11 +65,95 @@ The figures in this table are of the schematic, from the CI run of commit 13c74b
 | Offset, 16 samples at tt | 4 mV sigma | 8.81 mV sigma, -23.1 mV to 13.9 mV; all 16 samples ran to their end | offset, CI run |
 | Sensor-out linearity | 2% of reading | 2.84% at tt, 2.77% to 2.95% over the corners | sensor_out, CI run |
 | Feedback op-amp phase margin | 60 deg | 66.98 deg (fb_gain in phase 2 at fast), up to 89.24 deg | stab, CI run, on the cells themselves |
+| Loop phase margin, OLED poles 60 kHz to 200 kHz, on the model | 45 deg | 71.6 deg at tt, 84.0 deg at slow, 57.5 deg at fast, 39.1 deg at cold | model, model runs (section 4) |
+| Model settling against the transistors | 10% | 4.7% at tt, 0.0% at slow, 16.7% at fast, 7.0% at cold | model, model runs (section 4) |
 | Chain transfer against tau_d G k_avg | 0.5% (project) | 0.03% to 4.03% over corners and slopes (4.03% at slow) | chain, CI run |
 
 The step run at tt with 60 kHz and eta 0.2, which `make typical` runs, gave 0.027% FS of static error and 29.9 us of settling in the CI run. Every open item, with its reason, is listed in signoff/pending. The review findings and their cover are in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
-## 4 Simulation cost
+## 4 Loop model
+
+The loop model is a real-number SystemVerilog module (model/loop.sv) run under Icarus in fixed steps of 5 ns. Its parameters come from short block simulations at the corner, which the bench `model` makes through the corner's header and the cells' netlists (measure/fit_primary.py, fit_lead.py, fit_pixel.py and fit_chain.py). measure/model.py writes them into the module's parameter file, runs the row and open-loop cases, and measures them with the same code as the transistor benches. The bench then runs the step bench's transistor row at the same corner (60 kHz pole, eta 0.2) and prints `settle_error_pct`, the model's settling time against it. `make model` does this at tt.
+
+### 4.1 Equations
+
+The model follows the column block by block.
+
+| Block | Model | Block run |
+|---|---|---|
+| primary | g2 integrates the rate of a table against the loop error e = (fb_az - fb) - (vcmd - vref), behind its second pole and with its Miller zero as a step of the output; finite gain as a leak. An error already present when hold opens is integrated at the rate of a second table (measured with the error applied while held) after the step that table gives, until the error changes sign or the clamp engages; after the clamp the integrator runs at its small-signal rate. | model_primary (AC), model_primary_rate, model_primary_held |
+| lead | g2 moves by k_lead (1 + s tau_z)/(1 + s tau_p) of fb; tau_z - tau_p is the area of the step's excess over k_lead | model_primary_hold |
+| output and clamp | out = g2 + V_gs of the follower, which sources at most its pull-up current into the line and sinks exponentially; the clamp is a floor of out | model_primary, model_primary_hold |
+| held start | g2 settles from the column decks' initial conditions while hold is asserted | model_primary_start |
+| pixel | M_drive as an EKV law in source-gate voltage; the line and C_store share charge when drv closes; the gate steps by the drive switch's release when drv opens | model_pixel_drive, model_pixel_store, model_pixel_line |
+| OLED | the bench diode (ideality 4, its saturation current scaled to the corner's temperature as SPICE does) on C_oled | from benches/models/oled.spice |
+| photodiode and sense line | the line falls at sense_gain times eta times the OLED current behind the follower's lag | model_pixel_sense_2n |
+| chain | y = fb_dark - fb = K s/((1 + s tau1)(1 + s tau2)) of the falling line, delayed by T, within fb_gain's swing | model_chain_full |
+
+The open-loop case breaks the loop at the drive line at full scale: the line is held at the regulated level plus 60 tones of 20 uV at multiples of 10 kHz, a copy of the line driven by the primary gives the returned signal, and measure/loop.py `tone_response` reads T = -returned/injected by a joint least-squares fit. `pm_deg` is the least phase margin over the OLED poles 60, 100, 150 and 200 kHz and eta 0.2 and 0.4.
+
+The sense line's small step when rst opens is left out of the model: the chain's filter overstates the answer to a step of level about fivefold (chain_level_step_error_pct), while fb moves by less than 20 mV at rst's opening in the column's step run at tt.
+
+### 4.2 Parameters at each corner
+
+The table gives the main parameters from the final `signoff sim` runs of the model bench at each corner on the work tree of this release ("model runs"). Every parameter printed by the bench names the block run that gave it.
+
+| Parameter | tt | slow | fast | cold |
+|---|---|---|---|---|
+| DC gain, pins to g2 | 2.79e+04 | 5.17e+03 | 5.36e+04 | 3.53e+05 |
+| Integrating rate referred to e, f_u (kHz) | 1.643 | 1.506 | 1.825 | 1.432 |
+| Miller zero (kHz) | 73.6 | 75.2 | none (cancels the pole) | 65.4 |
+| Second pole at g2 (kHz) | 103 | 143 | 1378 | 146 |
+| Held-start rate at e = -1 V (mV/us) | -43.7 | -34.2 | -64.8 | -26.2 |
+| Held-start step at e = -1 V (mV) | -73.2 | -64.8 | -85.1 | -71.3 |
+| Follower V_gs (V) | 0.589 | 0.587 | 0.568 | 0.673 |
+| Follower pull-up (nA) | 383 | 463 | 335 | 332 |
+| Lead k_lead | 0.0396 | 0.0396 | 0.0396 | 0.0396 |
+| Lead tau_z - tau_p (us) | 0.53 | 1.01 | 0.06 | 1.04 |
+| Clamp level of out (V) | 2.7124 | 2.4213 | 3.0289 | 2.3285 |
+| Held g2 shift from the decks' start (mV) | 0.7 | 2.5 | -23.0 | 73.6 |
+| M_drive gm/I at full scale (1/V) | 24.4 | 20.8 | 27.2 | 26.6 |
+| Gate at full scale, eta 0.2 (V) | 2.7543 | 2.4787 | 3.0620 | 2.3612 |
+| C_store with M_drive's gate (fF) | 527 | 577 | 476 | 577 |
+| Drive line as the model uses it (pF) | 1.88 | 1.84 | 2.14 | 1.30 |
+| Drive switch release step (mV) | -1.34 | -1.02 | -1.51 | -0.63 |
+| Sense-line slope per photocurrent (mV/us per nA) | 1.795 | 1.613 | 2.013 | 1.619 |
+| Sense follower lag (ns) | 347 | 398 | 318 | 416 |
+| Chain transfer K against tau_d G k_avg (%) | -0.78 | -1.53 | -0.20 | -1.27 |
+| Chain poles tau1 = tau2 (ns) | 407 | 402 | 406 | 399 |
+| Chain delay T (ns) | 569 | 627 | 522 | 644 |
+
+Two fits need care. At fast the primary's AC response has its Miller zero and second pole cancelled, so the fit returns a zero above any frequency of interest. The EKV fit cannot separate ispec from vt in weak inversion, so only their combination is meaningful; its largest error is 2.1% to 2.4% of the current.
+
+### 4.3 Comparison with the transistors
+
+The model was compared with the transistors on the three cases of the design review's reading of the regulating column. The transistor figures of the overshoot at tt and the step at cold with 200 kHz and eta 0.4 are from `signoff sim` of the overshoot and step benches on the circuit of this release; the step at 60 kHz and eta 0.2 is the model bench's own transistor run at each corner.
+
+| Case | Transistors | Model |
+|---|---|---|
+| Step 1% to 100% at tt, 60 kHz, eta 0.2: settling | 29.9 us | 28.5 us (4.7% shorter) |
+| Same: static error | 0.027% FS | 0.84% FS (the fitted chain reads 0.78% low) |
+| Overshoot at tt, 90% to 100%, 60 kHz, eta 0.2 | 761% of the step | 682% |
+| Step at cold, 200 kHz, eta 0.4: light over the last 20 us | rings at 281 kHz, 226% of its mean from peak to peak, level 91.7% | rings at 259 kHz, 95% of its mean from peak to peak |
+| Step at 60 kHz, eta 0.2, settling at slow, fast and cold | 37.3 us, 21.5 us, 36.9 us | 37.3 us, 25.1 us (16.7% longer), 34.3 us (7.0% shorter) |
+
+The model follows the row start (the slew of the drive line when hold opens, its stop at the clamp, the light's rise) and the settled loop. It does not follow the clamp's own dynamics: in the primary's held block run with e = -1 the output falls 25 mV below the clamp level at fast and bounces 16 mV above it within 1 us, and in the column runs the drive line rises with the lead while the clamp holds it, where the model's floor stays put. At fast this leaves the model's light overshooting to about 175% of its final level where the transistors' stays within 3%, and the settling times differ by 16.7%, so model_agreement stands in signoff/pending (doc/failures.rst, item 27).
+
+### 4.4 Phase margin
+
+The table gives the least phase margin on the model over the OLED conditions at full scale, from the model runs.
+
+| Corner | tt | slow | fast | cold |
+|---|---|---|---|---|
+| Least phase margin | 71.6 deg | 84.0 deg | 57.5 deg | 39.1 deg (200 kHz, eta 0.4, crossover 183 kHz) |
+
+At cold the margin falls with the OLED pole (79 deg at 60 kHz, 42.5 deg at 200 kHz and eta 0.2), because the lead's zero (tau_z - tau_p of 1.04 us at cold against 0.53 us at tt) raises the loop gain near 200 kHz where the OLED, the follower's lag and the chain's poles and delay bring the phase towards -180 deg. The model's step at cold with 200 kHz and eta 0.4 does not settle: a 39 deg small-signal margin still lets the large swings of the row start grow into a limit cycle, as in the transistors. phase_margin stands in signoff/pending; the loop's redesign on the model is the next work.
+
+### 4.5 Cost
+
+One model bench run costs 450 s to 509 s of CPU and 5.5 to 6.1 minutes of wall time at each corner (model runs), of which the transistor step takes about 5 minutes of CPU and runs beside the block fits. The block fits take about 100 s of CPU, and the model's 11 runs (three rows and eight open-loop cases) about 35 s under Icarus.
+
+## 5 Simulation cost
 
 The column decks run with trap, reltol 1e-4 and `.options xtrtol=7`, and with breakpoints every 0.25 ns through the middle of each 5 MHz clock edge, without which about half the runs stopped with 'timestep too small' where the clock level shifters flip (doc/failures.rst, item 16). `make convergence` on commit b52caef compared these options with gear and reltol 1e-5 on the step at tt (60 kHz, eta 0.2): settled levels of 99.973% and 100.072%, 0.0998% FS apart against the 0.1% FS bound, and the same settling time (29.9 us); a run at reltol 3e-6 gave 100.083%, so the reference itself has converged, and gear at reltol 1e-4 was 0.21% FS off (`signoff sim` of the step with each setting). A 47.5 us row run at tt costs about 4.6 min of CPU (270 s and 278 s for offset samples 11 and 16 run on their own), about 6 s per simulated microsecond, against 25 s in the first cut. The sensor-out deck keeps gear, because with trap its run at cold had not finished after the bench's 20 minutes in the CI run of d4e0e9e; with gear it took 3.9 minutes there.
 
@@ -83,5 +168,6 @@ The table gives the wall time of each bench's run at tt in the CI run of 13c74b9
 | sensor_out | 4 corners, 5 levels each | one ramp a level, stopped 5 mV after the 200 mV swing | 3.3 min |
 | stab | 4 | AC | seconds |
 | chain | 4 | 38 us | about a minute |
+| model | 4 | block runs of 1 us to 58 us, one 47.5 us transistor row, the model's runs | 5.5 to 6.1 min on its own (model runs) |
 
 The whole .ci/run of 13c74b9 on a clean clone, with an empty HOME and 8 cores, took 42.2 minutes (2530 s; SIGNOFF OPEN, exit 0, 63 tests passed). The run before it, of d4e0e9e, took 46.4 minutes, about 20 of them the trap sensor-out run at cold waiting for its time-out; its other figures are the same as these.
