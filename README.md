@@ -170,4 +170,4 @@ The table gives the wall time of each bench's run at tt in the CI run of 13c74b9
 | chain | 4 | 38 us | about a minute |
 | model | 4 | block runs of 1 us to 58 us, one 47.5 us transistor row, the model's runs | 5.5 to 6.1 min on its own (model runs) |
 
-The whole .ci/run of 13c74b9 on a clean clone, with an empty HOME and 8 cores, took 42.2 minutes (2530 s; SIGNOFF OPEN, exit 0, 63 tests passed). The run before it, of d4e0e9e, took 46.4 minutes, about 20 of them the trap sensor-out run at cold waiting for its time-out; its other figures are the same as these.
+The whole .ci/run of d4eec50 on a clean clone, with an empty HOME, shared/ beside it and 8 cores, took 63.5 minutes (3810 s of wall time, 25760 s of CPU; SIGNOFF OPEN, exit 0, 118 tests passed): 56.8 minutes for the rows and 6.5 minutes for the planted fault, which reruns the model bench at every corner. That is 21 minutes more than the run of 13c74b9 (42.2 minutes), for the model bench's four corners and the fault, and over the 60 minutes aimed at (signoff/pending, ci_time). Its figures of the loop model equal the model runs of section 4.
