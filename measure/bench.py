@@ -31,6 +31,11 @@ OPTIONS_OVERRIDE = "COLUMN_SPICE_OPTIONS"
 
 FALLBACK = "Transient op started"
 
+# The held primary's start in the column decks: g2 below the drive line, and
+# the Miller nodes x, xz and n1
+HELD_G2_OFFSET_V = 0.59
+HELD_MILLER_V = 0.526
+
 
 class SimulationFailed(RuntimeError):
     pass
@@ -109,10 +114,10 @@ def initial_conditions(gate, vdd, sensor=False):
     drive = vdd if sensor else gate
     nodes = {
         "xcolumn.xpixel0.gate": gate, "xcolumn.xpixel1.gate": drive,
-        "xcolumn.drive": drive, "xcolumn.xprimary.g2": drive - 0.59,
+        "xcolumn.drive": drive, "xcolumn.xprimary.g2": drive - HELD_G2_OFFSET_V,
     }
     if not sensor:
-        nodes.update({"xcolumn.xprimary.x": 0.526, "xcolumn.xprimary.xz": 0.526, "xcolumn.xprimary.n1": 0.526})
+        nodes.update({f"xcolumn.xprimary.{node}": HELD_MILLER_V for node in ("x", "xz", "n1")})
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
 
 

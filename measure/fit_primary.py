@@ -2,8 +2,6 @@
 # measure/fit_primary.py  loop-model parameters of the primary
 # ============================================================================
 
-import re
-
 import numpy as np
 from scipy.optimize import least_squares
 
@@ -313,13 +311,8 @@ def fit(env):
     # held g2 from the column decks' initial conditions
     run = "model_primary_start"
     _clear(folder, ["model_primary_start.txt"])
-    # the supply argument only matters in sensor-out
-    ic = bench.initial_conditions(low_level, low_level)
-    column = dict(re.findall(r"v\(xcolumn\.xprimary\.(\w+)\)=(\S+)", ic))
-    if "g2" not in column or "x" not in column:
-        raise ValueError("the column decks' initial conditions hold no g2 or x of the primary")
-    _deck(env, run + ".sp", run, {"out_level": low_level, "g2_start": float(column["g2"]), "x_start": float(column["x"]),
-                                  "t_hold": START_HOLD_S, "t_step": START_HOLD_S})
+    _deck(env, run + ".sp", run, {"out_level": low_level, "g2_start": low_level - bench.HELD_G2_OFFSET_V,
+                                  "x_start": bench.HELD_MILLER_V, "t_hold": START_HOLD_S, "t_step": START_HOLD_S})
     data = waveform.read_wrdata(folder / "model_primary_start.txt", ["out", "g2"])
     shift, settle = start_response(data["time"], data["g2"])
     found["primary_start_shift_v"] = (shift, run)

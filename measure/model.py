@@ -55,7 +55,6 @@ AZ_OFF_CYCLE = row.AZ_OFF_CYCLE
 RST_OFF_CYCLE = row.RAMP_CYCLE
 DRV_ON_CYCLE = row.LOOP_CYCLE
 DRV_OFF_CYCLE = 236
-G2_OFFSET_V = 0.59          # the column decks' .ic of the primary's g2 below the drive line
 COMMAND_V = 1.0
 VCM_V = 1.8
 VB_V = 1.6
@@ -138,7 +137,7 @@ def parameters(fitted, corner, conditions, mode, command_v=COMMAND_V, preset=0.0
     else:
         gate = drive_gate(fitted, vdd, preset * full_scale, ut)
         values.update({"stop_s": bench.ROW_STOP_S, "gate_start_v": gate, "line_start_v": gate,
-                       "g2_offset_v": G2_OFFSET_V, "chain_start_v": 0.0, "y_az_v": 0.0})
+                       "g2_offset_v": bench.HELD_G2_OFFSET_V, "chain_start_v": 0.0, "y_az_v": 0.0})
     return values
 
 
