@@ -8,8 +8,9 @@ design_review.rst     review findings of the column plan and their cover
 The plan was reviewed before design, and a second reading of it brought four
 more cases (S1 to S4). The waveforms of the first column on transistors gave
 L1 to L7, and the work on them gave M1 to M8. The design review's reading of
-the regulating column gave V1 to V9, of which the loop model answers V3, and
-building the model gave N1 to N3. Each finding is listed below with
+the regulating column gave V1 to V9, of which V1, V3 and V7 are answered
+and V2 is open, and building the model gave N1 to N3. The changed row
+sequence and its review follow in section 2. Each finding is listed below with
 its severity, the fix taken and the run that covers it. A finding whose test
 does not exist yet points at the pending row that stands in for it.
 
@@ -251,15 +252,44 @@ does not exist yet points at the pending row that stands in for it.
      - The 5 MHz column decks put breakpoints every 0.25 ns through the
        middle of each clock edge (clock_steps); the clock is unchanged.
      - offset bench at tt, 16 of 16 samples to their end (failures, item 16)
+   * - V1
+     - The loop closed at cycle 27, 0.6 us after rst opened, while fb still
+       read the dark level, so the lead and the primary read the chain's
+       rise as an error.
+     - serious
+     - drv closes and hold opens at cycle 42, 18 cycles after rst opens,
+       when the chain reads the held light within 0.2% FS at tt.
+     - overshoot bench, chain_at_closing at every corner (project row;
+       failures, item 29)
+   * - V2
+     - The held output is not the pixel's level when drv closes: the held
+       line drifts from the decks' start at fast and cold, and the lead lifts
+       it while fb falls to the held light (20.4 mV towards dim at tt with a
+       90% pixel).
+     - serious
+     - Not fixed: the line and the primary's state on Cc are to be set by a
+       precharge after fb has settled, chosen on the model (W1 to W5).
+     - overshoot bench, gate_step_closing at every corner (project row,
+       pending; failures, item 30)
    * - V3
      - The loop rings near 290 kHz at cold with a 200 kHz pole and eta 0.4,
        and no bench showed the loop's phase margin.
      - serious
      - The real-number loop model, fitted from block runs at each corner,
-       prints the least phase margin over the OLED conditions; the lead,
-       boost and clamp are redesigned on it in the next work.
-     - model bench, pm_deg at every corner (phase_margin pending: 39.1 deg
-       at cold)
+       prints the least phase margin over the OLED conditions. On it the
+       lead's own loop gain, near one at cold, set the crossover at 183 kHz;
+       C_lead is now 138 fF.
+     - model bench, pm_deg at every corner (phase_margin); step at cold with
+       200 kHz and eta 0.4 (failures, item 28)
+   * - V7
+     - The clamp let the drive gate fall 0.88 V below vdd at fast with 200
+       kHz and eta 0.4, and the OLED drew 2.2 uA.
+     - serious
+     - A clamp bench with the loop's error held towards bright; a faster
+       replica at 14 nA, a capped sink out of x, a kill from the first
+       nanoampere and a kill while held.
+     - clamp bench, clamp_current at every corner (project row); step at
+       fast with 200 kHz and eta 0.4 (failures, item 32)
    * - N1
      - A model of the primary from steps of the error with hold open started
        every row 300 times too fast, because the boost does not act on an
@@ -279,3 +309,149 @@ does not exist yet points at the pending row that stands in for it.
      - moderate
      - Not fixed: the clamp's loop is to be modelled from its block run.
      - model_agreement pending at fast (failures, item 27)
+
+2. Review of the changed row sequence
+-------------------------------------
+
+The row sequence with the loop closing at cycle 42 (README, section 5) was
+given with the specification alone to a reviewer who had not seen the
+project, and who worked the rows, two rows sharing the lines, a dark first
+row, a still image and both tester modes by hand. Its findings X1 to X11 are
+hand estimates and are listed with the cover that exists. The design
+review's findings on the row start's possible designs, W1 to W5, are listed
+after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A 1% row after a 100% row: when drv closes the gate moves by 78% of
+       the 170 mV to 219 mV between the rows' gates, so the pixel lights near
+       36% FS and still holds 6.7% to 8.5% FS when drv opens.
+     - serious
+     - A precharge that brings the line to the pixel's own gate before drv
+       closes.
+     - not yet: rows bench cases after a brighter and a darker row
+       (signoff/pending, settling_low_levels and gate_step_closing)
+   * - X2
+     - The precharge has no cycle: fb settles at cycle 42, where drv also
+       closes and hold opens.
+     - moderate
+     - A precharge window between fb's settling and drv closing, its length
+       set by the chosen precharge.
+     - not yet (signoff/pending, gate_step_closing)
+   * - X3
+     - In a still image, neighbours at one level with 2:1 efficiency leave
+       the line 26 mV to 33 mV off each gate, so every frame starts at 1.72
+       or 0.58 times the level and low levels end 1.3% to 1.9% FS off.
+     - serious
+     - The pixel's own level as the precharge, so a still image converges
+       over frames.
+     - not yet (signoff/pending, settling_low_levels)
+   * - X4
+     - From 1% to 100% at a 40 kHz crossover the loop needs about 37 us
+       after it closes, 45 us from cycle 0 by hand estimate.
+     - serious
+     - Less time before the loop closes and a faster large-signal approach.
+     - step bench at every corner (settling; 31.3 us at tt and 38.3 us at
+       slow with the loop closing at cycle 40 in the model bench's
+       transistor runs)
+   * - X5
+     - A dark first row commanded to 100% starts below 0.1% FS, and after a
+       dark frame the OLED anode sits low, so the first light reaches fb late.
+     - serious
+     - A precharge for pixels held below 1% FS, and a dim-side floor of the
+       drive.
+     - not yet: the dark-start step of make corners (signoff/pending,
+       corners_target)
+   * - X6
+     - The lead's lift of the held line while fb falls (21 mV at 90%)
+       starts a 90% pixel near 54% FS, and the lift depends on the previous
+       row's fb as well.
+     - serious
+     - C_lead kept off the Miller node while hold is closed, or the precharge
+       after fb has settled.
+     - overshoot bench, gate_step_closing (failures, item 30)
+   * - X7
+     - The 18-cycle wait was set from a run at tt; a slower chain at a
+       corner may still read short when the loop closes.
+     - moderate
+     - Set the wait from every corner.
+     - overshoot bench, chain_at_closing at every corner (1.10% FS at fast
+       with 200 kHz and eta 0.2)
+   * - X8
+     - One reset covers the row from cycle 24 to 236 (85 fC at full scale),
+       and at a 100 kHz tester clock a 20 pA sensor-out ramp needs more than
+       the 2.56 ms between rst pulses of a 256-cycle row to cover 200 mV.
+     - serious
+     - The sense capacitor sized for the row's charge (466 fF holds 182 mV),
+       and rowlen set long enough in sensor-out.
+     - sensor_out bench (its deck sets its own stop); not for the tester's
+       rowlen (signoff/pending, testmode_target)
+   * - X9
+     - rowlen clamped at 63 leaves the loop closed for one cycle.
+     - moderate
+     - The clamp only keeps drv's order; rows shorter than about 220 cycles
+       do not settle and are not supported.
+     - not yet (datasheet)
+   * - X10
+     - The first row after reset or a test mode starts from an undefined
+       line and Cc.
+     - moderate
+     - The precharge also before the first drv after reset or a test mode.
+     - not yet (signoff/pending, gate_step_closing)
+   * - X11
+     - Bypass sets the gate voltage from ain, while the specification has
+       ain drive the pixel current directly.
+     - moderate
+     - Not decided: ain as a current into a diode-connected M_drive replica.
+     - not yet (signoff/pending, testmode_target)
+   * - W1
+     - The settling budget closed the loop 3 us after cycle 0; with the
+       chain's latency counted the slow corner's budget is 37.5 us before
+       any margin is won back.
+     - serious
+     - The loop closes at cycle 42 (8.4 us after cycle 0). On the model the
+       model's own chain needs until cycle 43 to 45, which leaves a budget
+       of 39 us at slow.
+     - step bench at slow (settling); model runs of measure/row_start.py
+   * - W2
+     - A replica at nominal efficiency starts an eta 0.4 pixel at 133% of
+       its target.
+     - serious
+     - Not taken: on the model a replica set 3 sigma dark still started rows
+       at 1.10 to 1.23 times their target, because its current map cannot
+       follow the spread of the sense and chain gain (0.88 to 1.12).
+     - model runs of measure/row_start.py
+   * - W3
+     - The primary undoes a precharge of the line when hold opens.
+     - serious
+     - The model's precharge sets the primary's state with the line (Cc
+       tracks the line while the loop gate is open); the circuit is not
+       built.
+     - model runs of measure/row_start.py; gate_step_closing (pending)
+   * - W4
+     - A start from dark or from a replica discards the pixel's held level,
+       so low levels never converge.
+     - serious
+     - The pixel's own gate, read through one added follower in the pixel
+       and set 3 sigma (5.3 mV) dark, is the way chosen on the model: it
+       never stepped the gate towards bright when drv closed (-3.7 mV to
+       -4.4 mV), and a still image at 20% and 50% reached its level by the
+       second or third frame, where towards dark left 20% rows at 6.6% to
+       52% FS.
+     - model runs of measure/row_start.py; not built (signoff/pending,
+       gate_step_closing and settling_low_levels)
+   * - W5
+     - A replica at 1% FS is slow, needs a sampled command and costs
+       current; its mismatch is a factor of 1.6 in current.
+     - serious
+     - Not taken (W2). The chosen read costs about 30 nA averaged over a
+       row by estimate, not yet in the current budget.
+     - not yet (signoff/pending, column_current)

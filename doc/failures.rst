@@ -316,3 +316,114 @@ Each entry gives what failed, its cause and its fix.
     282% against 761%); holding the integrator while the error kept its
     sign left the light at 70% to 82%. Not fixed (signoff/pending,
     model_agreement).
+
+28. Loop: the lead's proportional path at cold
+    With C_lead at 200 fF (k_lead = C_lead/Cc = 0.0396) the model's least
+    phase margin at cold is 39.4 deg (200 kHz, eta 0.4, crossover 183 kHz),
+    and the transistors ring at 281 kHz. Hand runs of the model on the
+    corner's fits with k_lead scaled showed the cause: the lead's own loop
+    gain is close to one at full scale, so above the integrator's crossover
+    the loop gain stays flat until the OLED and chain poles. At 0.033 the
+    margin at cold was 79 deg, at 0.03 78 deg and at 0.02 71 deg, while the
+    margin at fast, where the lead's zero adds phase near the 60 kHz pole,
+    fell to 55, 54 and 46 deg. With C_lead at 138 fF (9.6 um sides, k_lead
+    0.0276) the model bench gave 66.5 deg at tt, 76.7 at slow, 53.0 at fast
+    and 78.4 at cold, and the transistor step at cold with 200 kHz and eta
+    0.4 no longer held a limit cycle (the light's peak-to-peak over 3 us
+    windows fell from 168% of its mean at 23 us to 7% at 44 us, static
+    error 0.53% FS), though it did not settle to 1% FS within the row. The
+    change is not in this release, because the rows bench at tt then held
+    its 70% row 9.97% FS off (item 33).
+
+29. Loop closing on a stale chain
+    The loop closes at cycle 27, 0.6 us after rst opens, while fb still
+    reads the dark level (design review, V1). In an overshoot run at tt
+    with C_lead at 138 fF the chain's reading through its drawn transfer
+    was 5.7% FS of a 90% light 4 cycles after rst opened, 1.7% FS short
+    after 16 cycles and 0.2% FS short after 18, so drv was moved to cycle
+    42. The rows bench at tt then held its 70% row 3.61% FS off with C_lead
+    at 200 fF (item 33), so the change is not in this release.
+
+30. Held line lifted by the lead
+    The overshoot run at tt with C_lead at 138 fF and the loop closing at
+    cycle 40 showed the held drive line rising from 2.760 V to 2.791 V
+    between cycles 26 and 34 while fb fell from its dark level to the 90%
+    light, because C_lead feeds fb into the Miller node while hold is
+    closed and the follower keeps driving the line. When drv closed the
+    gate rose by 20.4 mV (towards dim), and the light then overshot to 791%
+    of the step. Moving the lead onto the first stage's output ahead of the
+    hold gate was worked on the model only: it kept the line within 0.2 mV
+    of the gate until drv closed, but by hand estimate the dump's 5 nA
+    would take about 25 us to remove the lead's 124 fC from that node, so
+    it was not built and no transistor run was made of it. A precharge of
+    the line and of the primary's state after fb has settled is to remove
+    it (README, section 5).
+
+31. Clamp let the pixel pass twice full scale
+    A short bench of the sampler, the primary, one pixel and the OLED with
+    the error held towards bright (benches/clamp.sp) reads peaks of 35 nA
+    to 97 nA and steady levels of 23 nA to 32 nA over the corners. The 20 nA
+    set point rises with temperature, the 10:1 mirror out of x needs 7 nA
+    to 9 nA of extra replica current to sink what boost 1 still delivers,
+    because the kill begins only above 5 nA, and the clamp node rests at
+    0 V, so when hold opens boost 1 steps out down by about 80 mV in 0.2 us
+    before the clamp wakes. In the column step at fast with 200 kHz and eta
+    0.4 (item 23), rerun with x, g2 and c saved, the light reached 41 nA,
+    fb then fell 1.07 V in 0.6 us and C_lead pulled about 360 nA out of x
+    beside the clamp's 176 nA, so Mstage2 cut off, x dragged g2 down through
+    Cc and the clamp held x at ground. A clamp with a replica of ten
+    M_drive fingers against 140 nA (14 nA of M_drive at tt), a sink out of
+    x capped at 250 nA below Mload2's 380 nA, a kill from the first
+    nanoampere, and a second replica that keeps boost 1 off while hold is
+    asserted on a pixel above 89% of the clamp read 15.4 nA to 18.9 nA over
+    the corners and the OLED conditions, and with it the fast step with 200
+    kHz and eta 0.4 ran to its end (signoff sim of the clamp bench and of
+    that step). It is not in this release, because the rows bench at tt then
+    held its 70% row 2.59% FS off (item 33), and the step at tt settled in
+    37.1 us instead of 31.3 us with the loop closing at cycle 42.
+
+32. Row start chosen on the model
+    On the model, with the precharge from cycle 0 to one cycle before the
+    loop closes and Cc tracking the line, a precharge towards dark left a
+    still image at 20% between 6.6% and 52% FS after three frames, and a
+    replica of M_drive set 3 sigma dark still started rows at 1.10 to 1.23
+    times their target, because its current map cannot follow the spread
+    of the sense and chain gain (0.88 to 1.12 of nominal). Reading the
+    pixel's own gate through one added follower, set 3 sigma (5.3 mV) dark,
+    never stepped the gate towards bright when drv closed (-3.7 mV to -4.4
+    mV), and still images at 20% and 50% reached their levels by the second
+    or third frame. Every way still overshot the 90% to 100% step by 200%
+    to 3400% through the held-start boost, and with a plain integrator in
+    its place no way rose from 1% within a row (model runs of
+    measure/row_start.py on the fits with C_lead at 138 fF). The boost is
+    to be chosen on the model before the precharge is built.
+
+33. The 70% row of the rows bench
+    The rows bench at tt holds its 70% row, which starts at 1% after a 100%
+    row, 1.55% FS off in this release (CI run of 13c74b9). Every change of
+    this work moved it past the 2% FS of the row main_typical, so none of
+    them is in this release. The table gives the held error of that row in
+    the rows runs at tt of each variant (signoff sim of the rows bench).
+
+    ============  ==========  ===========  =================
+    Clamp         C_lead      Loop closes  Held error, 70%
+    ============  ==========  ===========  =================
+    released      200 fF      cycle 27     1.55% FS
+    released      138 fF      cycle 27     9.97% FS
+    released      200 fF      cycle 42     3.61% FS
+    released      165 fF      cycle 42     9.09% FS
+    released      138 fF      cycle 42     20.66% FS
+    item 31       200 fF      cycle 27     2.59% FS
+    item 31       138 fF      cycle 27     2.57% FS
+    item 31       200 fF      cycle 42     4.06% FS
+    item 31       138 fF      cycle 42     3.44% FS
+    ============  ==========  ===========  =================
+
+    In the run with the clamp of item 31, C_lead at 138 fF and the loop
+    closing at cycle 42, the light of the 70% row stayed at 1% FS for about
+    10 us after drv closed, rose to 96% FS by 84 us and was still falling
+    at 71% FS when drv opened at 98.5 us, so the sensed level over the last
+    5 us read 73.3%. With the released clamp, C_lead at 138 fF and the loop
+    closing at cycle 42 the row's light swung between 121% and 51% FS with
+    a period near 20 us to the end of the row. The cause of the late rise
+    has not been shown by a run yet.

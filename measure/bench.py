@@ -137,6 +137,24 @@ def column(env, deck, name, values, ic):
     return _run(env["dir"], name, lines)
 
 
+def row_start(env, data, vddl):
+    """The chain's reading and the gate's step when the loop closes.
+
+    The gate's step is judged against the gate step of 1% FS at full scale,
+    read from two preset runs at the corner.
+    """
+    step_1pct = (preset(env, 1.0) - preset(env, 1.01)) * 1e3
+    if step_1pct <= 0:
+        raise ValueError("the preset gate does not fall from 100% to 101% FS")
+    bright = row.gate_step_bright_mv(data, vddl)
+    return {
+        "chain_at_closing_pct": abs(row.chain_at_closing_pct(data, vddl)),
+        "gate_step_bright_mv": bright,
+        "gate_step_1pct_mv": step_1pct,
+        "gate_step_ratio": max(bright, 0.0) / step_1pct,
+    }
+
+
 def _print(figures, keys, folder=None):
     """Print the figures as signoff reads them, and keep them in the run folder."""
     for key in keys:
@@ -188,7 +206,10 @@ def main(argv):
     command, preset_pct, printed = row.BENCHES[bench]
     column(env, "row", bench, {"run_stop": ROW_STOP_S}, ic)
     data = waveform.read_wrdata(env["dir"] / "row.txt", row.NAMES)
-    _print(row.figures(data, vddl, command, preset_pct), printed, env["dir"])
+    figures = row.figures(data, vddl, command, preset_pct)
+    if bench == "overshoot":
+        figures.update(row_start(env, data, vddl))
+    _print(figures, printed, env["dir"])
     if bench == "step":
         print("idd_ua not printed: the sequencer's power report of the flow is not built", file=sys.stderr)
     return 0

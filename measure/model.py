@@ -55,6 +55,8 @@ AZ_OFF_CYCLE = row.AZ_OFF_CYCLE
 RST_OFF_CYCLE = row.RAMP_CYCLE
 DRV_ON_CYCLE = row.LOOP_CYCLE
 DRV_OFF_CYCLE = 236
+ROW_CYCLES = 256
+ROW_S = ROW_CYCLES * CYCLE_S
 COMMAND_V = 1.0
 VCM_V = 1.8
 VB_V = 1.6
@@ -73,6 +75,15 @@ FITTED = [
     "chain_gain_s", "chain_tau1_s", "chain_tau2_s", "chain_delay_s", "chain_dark_v",
 ]
 TABLES = ["primary_rate_error_v", "primary_rate_v_per_s", "primary_held_rate_v_per_s", "primary_held_jump_v"]
+INTEGERS = ("run_mode", "tone_count", "row_count", "precharge_way")
+
+# precharge of the drive line before drv closes
+PRECHARGE_WAYS = {"none": 0, "level": 1, "replica": 2, "read": 3}
+PRECHARGE = {"way": "none", "level_v": None, "offset_v": 0.0, "tau_s": 100e-9, "slew_up_v_per_s": 1e9,
+             "slew_down_v_per_s": 1e9, "on_cycle": 0, "off_cycle": 0, "replica_a": None, "replica_start_v": None,
+             "replica_offset_v": 0.0, "replica_cap_f": 31e-15}
+ROWS = {"row_pixel": int, "row_command_v": float, "row_level_v": float, "row_replica_a": float,
+        "pixel_start_v": float}
 
 
 class ModelFailed(RuntimeError):
@@ -106,8 +117,16 @@ def drive_gate(fitted, vdd, current, ut):
     return vdd - fitted["drive_vt_v"] - 2.0 * fitted["drive_n"] * ut * soft
 
 
-def parameters(fitted, corner, conditions, mode, command_v=COMMAND_V, preset=0.01):
-    """Everything params.vh declares, for one run."""
+def parameters(fitted, corner, conditions, mode, command_v=COMMAND_V, preset=0.01, drv_on_cycle=DRV_ON_CYCLE,
+               line_start_v=None, precharge=None, rows=None):
+    """Everything params.vh declares, for one run.
+
+    line_start_v puts the drive line at a previous row's level with the
+    primary held there in its own steady state; without it the line and g2
+    start as the column decks set them. rows holds "rows", a list of (pixel,
+    command as a fraction of full scale), and "pixels", each pixel's starting
+    fraction; without it one row of pixel 0 runs from preset.
+    """
     missing = [name for name in FITTED + TABLES if name not in fitted]
     if missing:
         raise ModelFailed(f"the block fits gave no {', '.join(missing)}")
@@ -123,26 +142,79 @@ def parameters(fitted, corner, conditions, mode, command_v=COMMAND_V, preset=0.0
         "oled_eta": eta, "oled_n": OLED_N, "oled_vt_v": ut, "oled_is_a": oled_saturation(temp),
         "oled_c_f": full_scale / (2.0 * math.pi * pole * OLED_N * VT27_V),
         "fb_low_v": FB_HEADROOM_V, "fb_high_v": vdd - FB_HEADROOM_V,
-        "command_v": command_v, "vcm_v": VCM_V, "vb_v": VB_V, "sense_reset_v": SENSE_RESET_V,
+        "vcm_v": VCM_V, "vb_v": VB_V, "sense_reset_v": SENSE_RESET_V,
         "t_az_s": CYCLE0_S + AZ_OFF_CYCLE * CYCLE_S, "t_rst_s": CYCLE0_S + RST_OFF_CYCLE * CYCLE_S,
-        "t_drv_on_s": CYCLE0_S + DRV_ON_CYCLE * CYCLE_S, "t_drv_off_s": CYCLE0_S + DRV_OFF_CYCLE * CYCLE_S,
+        "t_drv_on_s": CYCLE0_S + drv_on_cycle * CYCLE_S, "t_drv_off_s": CYCLE0_S + DRV_OFF_CYCLE * CYCLE_S,
         "tone_f0_hz": TONE_F0_HZ, "tone_count": TONE_COUNT, "tone_amp_v": TONE_AMP_V,
+        "cycle0_s": CYCLE0_S, "row_s": ROW_S,
     })
     if mode == "open":
         # regulated at the command: the chain reads command_v above its az value of zero
         photo = command_v / (fitted["chain_gain_s"] * fitted["sense_gain_v_per_c"])
         gate = drive_gate(fitted, vdd, photo / eta, ut)
-        values.update({"stop_s": LEAD_IN_S + 1.0 / TONE_F0_HZ, "gate_start_v": gate, "line_start_v": gate,
+        values.update({"stop_s": LEAD_IN_S + 1.0 / TONE_F0_HZ, "line_start_v": gate,
                        "g2_offset_v": fitted["primary_follower_vgs_v"], "chain_start_v": command_v, "y_az_v": 0.0})
+        sequence, starts = [(0, command_v / COMMAND_V)], [gate]
     else:
-        gate = drive_gate(fitted, vdd, preset * full_scale, ut)
-        values.update({"stop_s": bench.ROW_STOP_S, "gate_start_v": gate, "line_start_v": gate,
-                       "g2_offset_v": bench.HELD_G2_OFFSET_V, "chain_start_v": 0.0, "y_az_v": 0.0})
+        if rows is None:
+            sequence, starts = [(0, command_v / COMMAND_V)], [preset]
+        else:
+            sequence, starts = rows["rows"], rows["pixels"]
+        starts = [drive_gate(fitted, vdd, level * full_scale, ut) for level in starts]
+        stop = bench.ROW_STOP_S if rows is None else len(sequence) * ROW_S
+        values.update({"stop_s": stop, "line_start_v": starts[sequence[0][0]], "g2_offset_v": bench.HELD_G2_OFFSET_V,
+                       "chain_start_v": 0.0, "y_az_v": 0.0})
+        if line_start_v is not None:
+            values.update({"line_start_v": line_start_v, "g2_offset_v": fitted["primary_follower_vgs_v"],
+                           "primary_start_shift_v": 0.0})
+    if any(not 0 <= pixel < len(starts) for pixel, _ in sequence):
+        raise ModelFailed("a row selects a pixel that the run does not hold")
+    values.update(_precharge(precharge, sequence, drv_on_cycle))
+    values.update({"row_count": len(sequence), "row_pixel": [pixel for pixel, _ in sequence],
+                   "row_command_v": [COMMAND_V * command for _, command in sequence], "pixel_start_v": starts})
     return values
 
 
+def _precharge(settings, sequence, drv_on_cycle):
+    """The precharge's entries of params.vh; per-row levels and currents repeat a single value."""
+    settings = {**PRECHARGE, **(settings or {})}
+    unknown = set(settings) - set(PRECHARGE)
+    if unknown or settings["way"] not in PRECHARGE_WAYS:
+        raise ModelFailed(f"unknown precharge settings {sorted(unknown) or settings['way']}")
+    way = settings["way"]
+    if way != "none" and not settings["on_cycle"] < settings["off_cycle"] <= drv_on_cycle:
+        raise ModelFailed("the precharge must end before drv closes, after it starts")
+    if settings["tau_s"] <= 0:
+        raise ModelFailed("the precharge's time constant must be positive")
+
+    def per_row(value, name):
+        if value is None:
+            if (way, name) in (("level", "level_v"), ("replica", "replica_a")):
+                raise ModelFailed(f"the precharge way {way} needs {name}")
+            value = 0.0
+        value = list(value) if isinstance(value, (list, tuple)) else [value] * len(sequence)
+        if len(value) != len(sequence):
+            raise ModelFailed(f"{name} gives {len(value)} rows for {len(sequence)}")
+        return [float(entry) for entry in value]
+
+    levels, currents = per_row(settings["level_v"], "level_v"), per_row(settings["replica_a"], "replica_a")
+    start = settings["replica_start_v"]
+    if way == "replica" and start is None:
+        raise ModelFailed("the replica needs its starting gate")
+    return {
+        "precharge_way": PRECHARGE_WAYS[way], "precharge_offset_v": settings["offset_v"],
+        "precharge_tau_s": settings["tau_s"], "precharge_slew_up_v_per_s": settings["slew_up_v_per_s"],
+        "precharge_slew_down_v_per_s": settings["slew_down_v_per_s"],
+        "t_precharge_on_s": CYCLE0_S + settings["on_cycle"] * CYCLE_S,
+        "t_precharge_off_s": CYCLE0_S + settings["off_cycle"] * CYCLE_S,
+        "replica_offset_v": settings["replica_offset_v"], "replica_cap_f": settings["replica_cap_f"],
+        "replica_start_v": 0.0 if start is None else start,
+        "row_level_v": levels, "row_replica_a": currents,
+    }
+
+
 def header(values, tables):
-    """params.vh: one real a parameter, the primary's tables loaded by a task."""
+    """params.vh: one real a parameter, the primary's and the rows' tables loaded by tasks."""
     errors = np.asarray(tables[TABLES[0]], float)
     columns = [np.asarray(tables[name], float) for name in TABLES[1:]]
     if errors.size < 2 or any(column.shape != errors.shape for column in columns):
@@ -155,20 +227,33 @@ def header(values, tables):
     if np.any(np.diff(errors) <= 0) or not all(np.all(np.isfinite(column)) for column in columns):
         raise ModelFailed("the primary's tables are not rising, finite lists")
     points = errors.size
+    arrays = {name: values[name] for name in ROWS if name in values}
+    if set(arrays) != set(ROWS) or len(arrays["row_pixel"]) != values["row_count"]:
+        raise ModelFailed("the rows' tables are missing or differ from row_count")
     lines = ["// generated by measure/model.py for one run", f"localparam int RATE_POINTS = {points};",
-             f"localparam int DELAY_MAX = {DELAY_MAX};"]
+             f"localparam int DELAY_MAX = {DELAY_MAX};", f"localparam int PIXELS = {len(arrays['pixel_start_v'])};"]
     for name, value in values.items():
+        if name in ROWS:
+            continue
         if not math.isfinite(value):
             raise ModelFailed(f"{name} is not finite")
-        kind = "integer" if name in ("run_mode", "tone_count") else "real"
+        kind = "integer" if name in INTEGERS else "real"
         text = f"{int(value)}" if kind == "integer" else f"{value:.12e}"
         lines.append(f"{kind} {name} = {text};")
+    for name, kind in ROWS.items():
+        if not all(math.isfinite(entry) for entry in arrays[name]):
+            raise ModelFailed(f"{name} is not finite")
+        lines.append(f"{'integer' if kind is int else 'real'} {name} [0:{len(arrays[name]) - 1}];")
     lines += [f"real rate_error [0:{points - 1}];", f"real rate_table [0:{len(columns) - 1}][0:{points - 1}];",
               "task load_tables;", "begin"]
     for k in range(points):
         lines.append(f"    rate_error[{k}] = {errors[k]:.12e};")
         for column, values_k in enumerate(columns):
             lines.append(f"    rate_table[{column}][{k}] = {values_k[k]:.12e};")
+    lines += ["end", "endtask", "task load_rows;", "begin"]
+    for name, kind in ROWS.items():
+        for k, entry in enumerate(arrays[name]):
+            lines.append(f"    {name}[{k}] = {int(entry) if kind is int else format(entry, '.12e')};")
     lines += ["end", "endtask", ""]
     return "\n".join(lines)
 

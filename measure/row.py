@@ -12,6 +12,7 @@ RAMP_CYCLE = 24
 LOOP_CYCLE = 27
 TRACK_PERIODS = 5
 BAND_PCT = 1.0
+SHARE_S = 100e-9
 NAMES = ["sense", "light", "az", "drv", "idd", "iddl", "vcm", "vb", "fb", "drive", "gate"]
 
 
@@ -42,6 +43,41 @@ def largest_slope_uv_per_us(data, name, start, stop):
     """Largest slope of a quiet node over the tracking windows, in uV/us."""
     _, slopes = track(data, start, stop, name)
     return float(np.max(np.abs(slopes)))
+
+
+def loop_closing(data, vddl, start):
+    """First closing of the drive switch after cycle 0."""
+    closes = waveform.edges(data["time"], data["drv"], vddl / 2, rising=True)
+    closes = closes[closes > start]
+    if closes.size == 0:
+        raise ValueError("the drive switch never closes after cycle 0")
+    return closes[0]
+
+
+def chain_at_closing_pct(data, vddl):
+    """The chain's reading when the loop closes against the light the sense line shows then, in % FS.
+
+    fb is read as its period mean before az opens and before drv closes, and
+    the light as the sense line's slope over the tracking window before drv
+    closes, both through the chain's drawn transfer.
+    """
+    cycle0 = cycle_zero(data, vddl)[0]
+    closing = loop_closing(data, vddl, cycle0)
+    az_off = cycle0 + AZ_OFF_CYCLE * CLOCK_S
+    _, fb = waveform.period_means(data["time"], data["fb"], az_off - 2 * CLOCK_S, az_off, CLOCK_S)
+    _, fb_closing = waveform.period_means(data["time"], data["fb"], closing - 2 * CLOCK_S, closing, CLOCK_S)
+    reading = (fb.mean() - fb_closing.mean()) / level.SPAN_V * 100.0
+    start = max(closing - TRACK_PERIODS * CLOCK_S, cycle0 + (RAMP_CYCLE + 1) * CLOCK_S)
+    light = level.level_pct(waveform.period_slope(data["time"], data["sense"], start, closing, CLOCK_S))
+    return reading - light
+
+
+def gate_step_bright_mv(data, vddl):
+    """The gate's fall across the drive switch's closing, in mV (towards bright is positive)."""
+    cycle0 = cycle_zero(data, vddl)[0]
+    closing = loop_closing(data, vddl, cycle0)
+    before, after = np.interp([closing - SHARE_S / 5, closing + SHARE_S], data["time"], data["gate"])
+    return (before - after) * 1e3
 
 
 def quiet_nodes(data, start, end):
@@ -83,6 +119,7 @@ QUIET = ["vcm_cycle0_v", "vcm_end_v", "vb_cycle0_v", "vb_end_v", "sense_cycle0_v
 BENCHES = {
     "step":      (100.0, 1.0,   ["static_error_pct", "settle_us", "idd_analog_ua", "level_pct",
                                  "vcm_slope_uv_per_us", *QUIET]),
-    "overshoot": (100.0, 90.0,  ["overshoot_pct", "level_pct", *QUIET]),
+    "overshoot": (100.0, 90.0,  ["overshoot_pct", "level_pct", "chain_at_closing_pct", "gate_step_bright_mv",
+                                 "gate_step_1pct_mv", "gate_step_ratio", *QUIET]),
     "offset":    (100.0, 100.0, ["error_mv", "level_pct", *QUIET]),
 }

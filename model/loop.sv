@@ -3,8 +3,10 @@
 // ============================================================================
 // Parameters come from params.vh, which measure/model.py writes for each run
 // from the block fits at the corner. Time advances in fixed steps of step_s;
-// the drive line and the OLED anode are stiff and take a backward-Euler step
-// solved by Newton, the rest take exact first-order updates.
+// the drive line, the OLED anodes and the replica's gate are stiff and take a
+// backward-Euler step solved by Newton, the rest take exact first-order
+// updates. A run plays row_count rows of row_s each on PIXELS pixels that
+// share the drive line and the sense line.
 
 `timescale 1ns / 1ps
 
@@ -27,6 +29,14 @@ module loop_model;
         real s;
         s = softplus((vdd - gate - drive_vt_v) / (2.0 * drive_n * ut_v));
         drive_current = drive_ispec_a * s * s;
+    endfunction
+
+    // its slope against the gate, sign reversed
+    function automatic real drive_gm(input real gate);
+        real x, s;
+        x = (vdd - gate - drive_vt_v) / (2.0 * drive_n * ut_v);
+        s = softplus(x);
+        drive_gm = drive_ispec_a * s / (drive_n * ut_v) * ((x > 40.0) ? 1.0 : 1.0 / (1.0 + $exp(-x)));
     endfunction
 
     // OLED diode
@@ -97,12 +107,38 @@ module loop_model;
         anode_step = v;
     endfunction
 
+    // replica unit: diode-connected M_drive with its mismatch as a gate
+    // offset, sunk by the sampled command's current
+    function automatic real replica_step(input real gate, input real sink);
+        real v, f, df, dv, slope_v;
+        integer k;
+        slope_v = drive_n * ut_v;
+        v = gate;
+        for (k = 0; k < 40; k = k + 1) begin
+            f  = replica_cap_f * (v - gate) / step_s - drive_current(v - replica_offset_v) + sink;
+            df = replica_cap_f / step_s + drive_gm(v - replica_offset_v);
+            dv = -f / df;
+            if (dv > slope_v) dv = slope_v;
+            if (dv < -slope_v) dv = -slope_v;
+            v = v + dv;
+            if (dv < 1e-12 && dv > -1e-12) k = 40;
+        end
+        replica_step = v;
+    endfunction
+
     // ------------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------------
 
-    real t;
+    real t, local_t;
     real gate, line, shadow, anode, i_drive, i_oled;
+    real pixel_gate [0:PIXELS - 1];
+    real pixel_anode [0:PIXELS - 1];
+    real pixel_oled [0:PIXELS - 1];
+    integer row, pixel, next_row;
+    real replica_gate, replica_sink, precharge_level, gate_before, move;
+    logic precharging;
+    integer event_file;
     real sense_ideal, sense, chain_state, chain_slope, chain_out, y, y_az;
     real error, error_filtered, g2, g2_start, target, dy;
     real injected;
@@ -142,14 +178,28 @@ module loop_model;
 
         // operating point: the pixel at its preset level, the primary held,
         // the chain dark, the sense line at its reset level
-        gate    = gate_start_v;
+        load_rows;
+        row = 0;
+        pixel = row_pixel[0];
+        for (k = 0; k < PIXELS; k = k + 1) begin
+            i_drive = drive_current(pixel_start_v[k]);
+            pixel_gate[k]  = pixel_start_v[k];
+            pixel_anode[k] = oled_n * oled_vt_v * $ln(1.0 + i_drive / oled_is_a);
+            pixel_oled[k]  = i_drive;
+        end
+        gate    = pixel_gate[pixel];
         line    = line_start_v;
         g2      = line_start_v - g2_offset_v;
         g2_start = g2;
         start_left = open_loop ? 0.0 : primary_start_shift_v;
         i_drive = drive_current(gate);
-        anode   = oled_n * oled_vt_v * $ln(1.0 + i_drive / oled_is_a);
+        anode   = pixel_anode[pixel];
         i_oled  = i_drive;
+        replica_gate = replica_start_v;
+        replica_sink = row_replica_a[0];
+        precharge_level = line;
+        precharging = 0;
+        gate_before = gate;
         sense_ideal = sense_reset_v;
         sense   = sense_reset_v;
         chain_state = -sense;
@@ -181,26 +231,61 @@ module loop_model;
         end
 
         out_file = $fopen("loop.txt", "w");
+        event_file = $fopen("events.txt", "w");
 
         for (n = 0; n <= steps; n = n + 1) begin
             t = n * step_s;
+
+            // next row: sel passes to its pixel, and rst and clr have
+            // returned the sense line and the chain to their dark state
+            next_row = $rtoi(t / row_s + 1e-9);
+            if (next_row > row_count - 1) next_row = row_count - 1;
+            if (next_row != row) begin
+                pixel_gate[pixel] = gate;
+                pixel_anode[pixel] = anode;
+                row = next_row;
+                pixel = row_pixel[row];
+                gate = pixel_gate[pixel];
+                anode = pixel_anode[pixel];
+                sense_ideal = sense_reset_v;
+                sense = sense_reset_v;
+                chain_state = -sense;
+                chain_out = 0.0;
+                for (k = 0; k < DELAY_MAX; k = k + 1) delay_line[k] = 0.0;
+                y = 0.0;
+            end
+            local_t = t - row * row_s;
 
             // controls
             if (open_loop) begin
                 hold = 0; drv = 1; az = 0; released = 1;
             end else begin
-                az       = (t < t_az_s);
-                released = (t >= t_rst_s);
-                drv      = (t >= t_drv_on_s) && (t < t_drv_off_s);
+                az       = (local_t < t_az_s);
+                released = (local_t >= t_rst_s);
+                drv      = (local_t >= t_drv_on_s) && (local_t < t_drv_off_s);
                 hold     = !drv;
             end
+            precharging = (precharge_way != 0) && !drv && local_t >= t_precharge_on_s && local_t < t_precharge_off_s;
 
             if (n % sample_every == 0) write_sample;
 
-            // pixel: M_drive and the OLED
+            // pixels: M_drive and the OLED of the selected one, the others
+            // on their held gates
+            for (k = 0; k < PIXELS; k = k + 1)
+                if (k != pixel) begin
+                    pixel_anode[k] = anode_step(pixel_anode[k], drive_current(pixel_gate[k]));
+                    pixel_oled[k] = oled_current(pixel_anode[k]);
+                end
             i_drive = drive_current(gate);
             anode   = anode_step(anode, i_drive);
             i_oled  = oled_current(anode);
+            pixel_oled[pixel] = i_oled;
+
+            // replica: its sink takes the row's command from cycle 0
+            if (precharge_way == 2) begin
+                replica_sink = (local_t >= cycle0_s) ? row_replica_a[row] : row_replica_a[(row > 0) ? row - 1 : 0];
+                replica_gate = replica_step(replica_gate, replica_sink);
+            end
 
             // sense line: reset level, then the photocurrent's ramp behind
             // the follower's lag. The line's small step at rst's opening is
@@ -228,7 +313,7 @@ module loop_model;
 
             // command sampler: az stores the dark reading
             if (az) y_az = y;
-            error = az ? 0.0 : (y - y_az) - command_v;
+            error = az ? 0.0 : (y - y_az) - row_command_v[row];
             error_filtered = error_filtered + a_p2 * (error - error_filtered);
 
             // primary: integrator with its Miller zero while hold is open,
@@ -276,8 +361,24 @@ module loop_model;
                 target = primary_clamp_v;
             end
 
-            // drive line, shared with the gate while drv is closed
-            if (open_loop) begin
+            // drive line, shared with the gate while drv is closed. During the
+            // precharge the loop gate is open, a source of the way's own brings
+            // the line to its level, and Cc tracks the line, so out equals the
+            // line when the loop gate closes again.
+            if (precharging) begin
+                case (precharge_way)
+                    1: precharge_level = row_level_v[row];
+                    2: precharge_level = replica_gate;
+                    default: precharge_level = gate + precharge_offset_v;
+                endcase
+                move = (precharge_level - line) * (1.0 - $exp(-step_s / precharge_tau_s));
+                if (move > precharge_slew_up_v_per_s * step_s) move = precharge_slew_up_v_per_s * step_s;
+                if (move < -precharge_slew_down_v_per_s * step_s) move = -precharge_slew_down_v_per_s * step_s;
+                line = line + move;
+                g2 = line - primary_follower_vgs_v;
+                target = line;
+                start_left = 0.0;
+            end else if (open_loop) begin
                 shadow = line_step(shadow, target, line_cap_f + store_cap_f);
                 injected = 0.0;
                 for (k = 1; k <= tone_count; k = k + 1)
@@ -286,19 +387,22 @@ module loop_model;
                 line = line_start_v + injected;
                 gate = line;
             end else if (drv) begin
-                if (t - step_s < t_drv_on_s) begin
+                if (local_t - step_s < t_drv_on_s) begin
+                    gate_before = gate;
                     line = (line_cap_f * line + store_cap_f * gate) / (line_cap_f + store_cap_f);
                     gate = line;
+                    $fdisplay(event_file, "%0d %0d %.9e %.9e %.9e", row, pixel, t, gate_before, gate);
                 end
                 line = line_step(line, target, line_cap_f + store_cap_f);
                 gate = line;
             end else begin
-                if (t >= t_drv_off_s && t - step_s < t_drv_off_s) gate = gate + drv_release_v;
+                if (local_t >= t_drv_off_s && local_t - step_s < t_drv_off_s) gate = gate + drv_release_v;
                 line = line_step(line, target, line_cap_f);
             end
         end
 
         $fclose(out_file);
+        $fclose(event_file);
         $finish;
     end
 
@@ -310,11 +414,17 @@ module loop_model;
         if (open_loop)
             $fdisplay(out_file, "%.9e %.9e %.9e %.9e %.9e %.9e", t, injected, t, shadow - line_start_v,
                       t, i_oled * 1e9);
-        else
+        else if (row_count == 1 && PIXELS == 1)
             $fdisplay(out_file,
                       "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e",
                       t, sense, t, i_oled * 1e9, t, az ? vddl : 0.0, t, drv ? vddl : 0.0, t, 0.0, t, 0.0,
                       t, vcm_v, t, vb_v, t, vcm_v - chain_dark_v - y, t, line, t, gate);
+        else
+            $fdisplay(out_file,
+                      "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %0d %.9e %.9e %.9e %.9e %.9e %.9e",
+                      t, sense, t, i_oled * 1e9, t, az ? vddl : 0.0, t, drv ? vddl : 0.0, t, 0.0, t, 0.0,
+                      t, vcm_v, t, vb_v, t, vcm_v - chain_dark_v - y, t, line, t, gate,
+                      t, row, t, pixel_oled[0] * 1e9, t, (pixel == 0) ? gate : pixel_gate[0], t, g2);
     endtask
 
 endmodule

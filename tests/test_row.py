@@ -62,6 +62,28 @@ def test_overshoot_of_ringing_step():
     assert calm["overshoot_pct"] < 1.0
 
 
+def with_chain(data, reading_pct, gate_step_v=0.0):
+    """fb at its dark level until rst opens, then at the given reading; a gate step at the closing."""
+    ramp = data["time"] >= CYCLE0 + row.RAMP_CYCLE * row.CLOCK_S
+    data["fb"] = np.where(ramp, 1.8 - reading_pct / 100 * level.SPAN_V, 1.8)
+    data["gate"] = np.where(data["time"] < CLOSE, 2.9, 2.9 - gate_step_v)
+    return data
+
+
+def test_chain_reading_at_the_closing():
+    held = with_chain(synthetic(3e-6, start_pct=90.0), 90.0)
+    assert row.chain_at_closing_pct(held, VDDL) == pytest.approx(0.0, abs=0.05)
+    stale = with_chain(synthetic(3e-6, start_pct=90.0), 45.0)
+    assert row.chain_at_closing_pct(stale, VDDL) == pytest.approx(-45.0, abs=0.1)
+
+
+def test_gate_step_towards_bright_has_its_sign():
+    brighter = with_chain(synthetic(3e-6), 1.0, gate_step_v=2e-3)
+    assert row.gate_step_bright_mv(brighter, VDDL) == pytest.approx(2.0, abs=1e-6)
+    dimmer = with_chain(synthetic(3e-6), 1.0, gate_step_v=-2e-3)
+    assert row.gate_step_bright_mv(dimmer, VDDL) == pytest.approx(-2.0, abs=1e-6)
+
+
 def test_row_without_az_fails():
     data = synthetic(3e-6)
     data["az"] = np.zeros_like(data["time"])

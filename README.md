@@ -153,7 +153,27 @@ At cold the margin falls with the OLED pole (79 deg at 60 kHz, 42.5 deg at 200 k
 
 One model bench run costs 450 s to 509 s of CPU and 5.5 to 6.1 minutes of wall time at each corner (model runs), of which the transistor step takes about 5 minutes of CPU and runs beside the block fits. The block fits take about 100 s of CPU, and the model's 11 runs (three rows and eight open-loop cases) about 35 s under Icarus.
 
-## 5 Simulation cost
+## 5 Row sequence
+
+A row is rowlen cycles of the 5 MHz clock (256 by default, 51.2 us). While rst_n is low the column rests in its reset state, with clr, az and hold closed and every row in reset. The sequencer changes each control on the clock edge that starts its cycle. The table gives the normal row of this release.
+
+| Cycle | Action |
+|---|---|
+| rowlen - 6 of the row before | the leaving row's rst closes while its sel still holds the sense line; clr closes |
+| 0 | sel passes to the new row, az closes; the command is valid |
+| 4 | clr opens |
+| 22 | az opens, storing the chain's dark reading and the command on the two C_az |
+| 24 | rst opens, and the sense ramp starts |
+| 27 | drv closes and hold opens, so the loop closes |
+| rowlen - 20 | drv opens (the pixel holds its gate on C_store) and hold closes |
+
+While hold is closed the primary's second stage holds its state on Cc and its follower drives the drive line, so the line carries the level that the primary held at the end of the row before. When drv closes, the line (about 1.9 pF with the wire) and the pixel's 0.53 pF C_store share charge, so the gate moves by about 78% of the difference between the line and the gate. The lead capacitor from fb into the primary's Miller node acts while hold is closed too, so the held line rises by about C_lead/Cc of fb's fall from its dark level to the held light.
+
+The loop closes before the chain reads the pixel's held light (design review, V1). In an overshoot run at tt the chain's reading through its drawn transfer was 1.7% FS short of a 90% light 16 cycles after rst opened and 0.2% FS short after 18, so the loop is to close at cycle 42. Before drv closes, the drive line and the primary's own state on Cc are to be set from the pixel's own gate, read through one added follower in the pixel and set 3 sigma dark, which the loop model chose over a precharge towards dark and over a replica of M_drive (doc/failures.rst, item 32). Neither is in this release: with the loop closing at cycle 42 the rows bench at tt held its 70% row 3.61% FS off against the 2% of main_typical, and the boost, which overshoots the 90% to 100% step by 200% to 3400% on the model whichever way is taken, must be chosen first (doc/failures.rst, item 33). The overshoot bench prints the chain's reading against the light when the loop closes (chain_at_closing_pct), and the gate's step when drv closes (gate_step_bright_mv, towards bright positive) against the gate step of 1% FS at full scale from two preset runs (gate_step_1pct_mv and gate_step_ratio).
+
+Bypass mode holds byp, drv and hold closed and opens the loop transmission gate, so ain drives the pixel's gate through the drive line. Sensor-out mode holds sel and sout closed, gates the chain's clocks off (clken low) and pulses rst every rowlen cycles, so the reset ramp reaches the pad; a tester clock of 100 kHz serves it.
+
+## 6 Simulation cost
 
 The column decks run with trap, reltol 1e-4 and `.options xtrtol=7`, and with breakpoints every 0.25 ns through the middle of each 5 MHz clock edge, without which about half the runs stopped with 'timestep too small' where the clock level shifters flip (doc/failures.rst, item 16). `make convergence` on commit b52caef compared these options with gear and reltol 1e-5 on the step at tt (60 kHz, eta 0.2): settled levels of 99.973% and 100.072%, 0.0998% FS apart against the 0.1% FS bound, and the same settling time (29.9 us); a run at reltol 3e-6 gave 100.083%, so the reference itself has converged, and gear at reltol 1e-4 was 0.21% FS off (`signoff sim` of the step with each setting). A 47.5 us row run at tt costs about 4.6 min of CPU (270 s and 278 s for offset samples 11 and 16 run on their own), about 6 s per simulated microsecond, against 25 s in the first cut. The sensor-out deck keeps gear, because with trap its run at cold had not finished after the bench's 20 minutes in the CI run of d4e0e9e; with gear it took 3.9 minutes there.
 
