@@ -8,8 +8,8 @@ design_review.rst     review findings of the column plan and their cover
 The plan was reviewed before design, and a second reading of it brought four
 more cases (S1 to S4). The waveforms of the first column on transistors gave
 L1 to L7, and the work on them gave M1 to M8. The design review's reading of
-the regulating column gave V1 to V9, of which V1, V3 and V7 are answered
-and V2 is open, and building the model gave N1 to N3. The changed row
+the regulating column gave V1 to V9, of which V1, V2, V3 and V7 are worked
+below and not yet closed, and building the model gave N1 to N3. The changed row
 sequence and its review follow in section 2. Each finding is listed below with
 its severity, the fix taken and the run that covers it. A finding whose test
 does not exist yet points at the pending row that stands in for it.
@@ -257,10 +257,11 @@ does not exist yet points at the pending row that stands in for it.
        read the dark level, so the lead and the primary read the chain's
        rise as an error.
      - serious
-     - drv closes and hold opens at cycle 42, 18 cycles after rst opens,
-       when the chain reads the held light within 0.2% FS at tt.
-     - overshoot bench, chain_at_closing at every corner (project row;
-       failures, item 29)
+     - drv is to close and hold to open at cycle 42, 18 cycles after rst
+       opens, when the chain read the held light within 0.2% FS at tt. Not
+       in this release: the rows bench's 70% row then held 3.61% FS off.
+     - overshoot bench, chain_at_closing_pct at every corner (printed;
+       failures, items 29 and 33)
    * - V2
      - The held output is not the pixel's level when drv closes: the held
        line drifts from the decks' start at fast and cold, and the lead lifts
@@ -269,27 +270,29 @@ does not exist yet points at the pending row that stands in for it.
      - serious
      - Not fixed: the line and the primary's state on Cc are to be set by a
        precharge after fb has settled, chosen on the model (W1 to W5).
-     - overshoot bench, gate_step_closing at every corner (project row,
-       pending; failures, item 30)
+     - overshoot bench, gate_step_ratio at every corner (printed; failures,
+       item 30)
    * - V3
      - The loop rings near 290 kHz at cold with a 200 kHz pole and eta 0.4,
        and no bench showed the loop's phase margin.
      - serious
      - The real-number loop model, fitted from block runs at each corner,
        prints the least phase margin over the OLED conditions. On it the
-       lead's own loop gain, near one at cold, set the crossover at 183 kHz;
-       C_lead is now 138 fF.
-     - model bench, pm_deg at every corner (phase_margin); step at cold with
-       200 kHz and eta 0.4 (failures, item 28)
+       lead's own loop gain, near one at cold, set the crossover at 183 kHz.
+       C_lead at 138 fF met the margin at every corner, but is not in this
+       release, because the rows bench's 70% row then held 9.97% FS off.
+     - model bench, pm_deg at every corner (phase_margin pending); step at
+       cold with 200 kHz and eta 0.4 (failures, items 28 and 33)
    * - V7
      - The clamp let the drive gate fall 0.88 V below vdd at fast with 200
        kHz and eta 0.4, and the OLED drew 2.2 uA.
      - serious
-     - A clamp bench with the loop's error held towards bright; a faster
+     - A clamp bench with the loop's error held towards bright. A faster
        replica at 14 nA, a capped sink out of x, a kill from the first
-       nanoampere and a kill while held.
-     - clamp bench, clamp_current at every corner (project row); step at
-       fast with 200 kHz and eta 0.4 (failures, item 32)
+       nanoampere and a kill while held met the row, but are not in this
+       release, because the rows bench's 70% row then held 2.59% FS off.
+     - clamp bench, clamp_current at every corner (project row, pending);
+       step at fast with 200 kHz and eta 0.4 (failures, items 31 and 33)
    * - N1
      - A model of the primary from steps of the error with hold open started
        every row 300 times too fast, because the boost does not act on an
@@ -313,9 +316,9 @@ does not exist yet points at the pending row that stands in for it.
 2. Review of the changed row sequence
 -------------------------------------
 
-The row sequence with the loop closing at cycle 42 (README, section 5) was
-given with the specification alone to a reviewer who had not seen the
-project, and who worked the rows, two rows sharing the lines, a dark first
+The changed row sequence, with the loop closing at cycle 42 and the
+precharge not yet chosen, was given before it is built with the
+specification alone to a reviewer who had not seen the project, and who worked the rows, two rows sharing the lines, a dark first
 row, a still image and both tester modes by hand. Its findings X1 to X11 are
 hand estimates and are listed with the cover that exists. The design
 review's findings on the row start's possible designs, W1 to W5, are listed
@@ -338,14 +341,14 @@ after them.
      - A precharge that brings the line to the pixel's own gate before drv
        closes.
      - not yet: rows bench cases after a brighter and a darker row
-       (signoff/pending, settling_low_levels and gate_step_closing)
+       (signoff/pending, settling_low_levels and row_start_precharge)
    * - X2
      - The precharge has no cycle: fb settles at cycle 42, where drv also
        closes and hold opens.
      - moderate
      - A precharge window between fb's settling and drv closing, its length
        set by the chosen precharge.
-     - not yet (signoff/pending, gate_step_closing)
+     - not yet (signoff/pending, row_start_precharge)
    * - X3
      - In a still image, neighbours at one level with 2:1 efficiency leave
        the line 26 mV to 33 mV off each gate, so every frame starts at 1.72
@@ -359,9 +362,9 @@ after them.
        after it closes, 45 us from cycle 0 by hand estimate.
      - serious
      - Less time before the loop closes and a faster large-signal approach.
-     - step bench at every corner (settling; 31.3 us at tt and 38.3 us at
-       slow with the loop closing at cycle 40 in the model bench's
-       transistor runs)
+     - step bench at every corner (settling; with C_lead at 138 fF and the
+       loop closing at cycle 40 the model bench's transistor steps settled
+       in 31.3 us at tt and 38.3 us at slow)
    * - X5
      - A dark first row commanded to 100% starts below 0.1% FS, and after a
        dark frame the OLED anode sits low, so the first light reaches fb late.
@@ -376,15 +379,19 @@ after them.
        row's fb as well.
      - serious
      - C_lead kept off the Miller node while hold is closed, or the precharge
-       after fb has settled.
-     - overshoot bench, gate_step_closing (failures, item 30)
+       after fb has settled. A rows run showed fb's return to dark at each
+       row's end pulling the held line down 1.35 V through C_lead.
+     - overshoot bench, gate_step_ratio (printed); rows bench at tt in a
+       copy with C_lead on the hold-switched node (failures, items 30 and
+       33)
    * - X7
      - The 18-cycle wait was set from a run at tt; a slower chain at a
        corner may still read short when the loop closes.
      - moderate
      - Set the wait from every corner.
-     - overshoot bench, chain_at_closing at every corner (1.10% FS at fast
-       with 200 kHz and eta 0.2)
+     - overshoot bench, chain_at_closing_pct at every corner (printed;
+       1.10% FS at fast with 200 kHz and eta 0.2 with the loop closing at
+       cycle 42)
    * - X8
      - One reset covers the row from cycle 24 to 236 (85 fC at full scale),
        and at a 100 kHz tester clock a 20 pA sensor-out ramp needs more than
@@ -405,7 +412,7 @@ after them.
        line and Cc.
      - moderate
      - The precharge also before the first drv after reset or a test mode.
-     - not yet (signoff/pending, gate_step_closing)
+     - not yet (signoff/pending, row_start_precharge)
    * - X11
      - Bypass sets the gate voltage from ain, while the specification has
        ain drive the pixel current directly.
@@ -417,9 +424,9 @@ after them.
        chain's latency counted the slow corner's budget is 37.5 us before
        any margin is won back.
      - serious
-     - The loop closes at cycle 42 (8.4 us after cycle 0). On the model the
-       model's own chain needs until cycle 43 to 45, which leaves a budget
-       of 39 us at slow.
+     - The loop is to close at cycle 42 (8.4 us after cycle 0). On the
+       model the model's own chain needs until cycle 43 to 45, which leaves
+       a budget of 39 us at slow.
      - step bench at slow (settling); model runs of measure/row_start.py
    * - W2
      - A replica at nominal efficiency starts an eta 0.4 pixel at 133% of
@@ -435,7 +442,7 @@ after them.
      - The model's precharge sets the primary's state with the line (Cc
        tracks the line while the loop gate is open); the circuit is not
        built.
-     - model runs of measure/row_start.py; gate_step_closing (pending)
+     - model runs of measure/row_start.py; not built (signoff/pending, row_start_precharge)
    * - W4
      - A start from dark or from a replica discards the pixel's held level,
        so low levels never converge.
@@ -447,7 +454,7 @@ after them.
        second or third frame, where towards dark left 20% rows at 6.6% to
        52% FS.
      - model runs of measure/row_start.py; not built (signoff/pending,
-       gate_step_closing and settling_low_levels)
+       row_start_precharge and settling_low_levels)
    * - W5
      - A replica at 1% FS is slow, needs a sampled command and costs
        current; its mismatch is a factor of 1.6 in current.

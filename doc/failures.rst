@@ -395,8 +395,15 @@ Each entry gives what failed, its cause and its fix.
     or third frame. Every way still overshot the 90% to 100% step by 200%
     to 3400% through the held-start boost, and with a plain integrator in
     its place no way rose from 1% within a row (model runs of
-    measure/row_start.py on the fits with C_lead at 138 fF). The boost is
-    to be chosen on the model before the precharge is built.
+    measure/row_start.py on the fits with C_lead at 138 fF). With the read
+    and the primary's tables replaced by its small-signal rate for errors
+    up to 0.5 V, keeping the boost beyond, hand runs of the same model at
+    cycle 45 (60 kHz with eta 0.2, and 200 kHz with eta 0.4) overshot the
+    90% to 100% step by 0% to 22% over the corners (22% at tt with 60 kHz
+    and eta 0.2), and the 1% to 100% step settled in 27.5 us to 43.1 us
+    (43.1 us at slow and 40.5 us at cold with 200 kHz and eta 0.4). The
+    boost's onset is to be chosen on the model before the precharge is
+    built.
 
 33. The 70% row of the rows bench
     The rows bench at tt holds its 70% row, which starts at 1% after a 100%
@@ -425,5 +432,28 @@ Each entry gives what failed, its cause and its fix.
     at 71% FS when drv opened at 98.5 us, so the sensed level over the last
     5 us read 73.3%. With the released clamp, C_lead at 138 fF and the loop
     closing at cycle 42 the row's light swung between 121% and 51% FS with
-    a period near 20 us to the end of the row. The cause of the late rise
-    has not been shown by a run yet.
+    a period near 20 us to the end of the row.
+
+    A rows run at tt of this release with the primary's nodes saved (a copy
+    of the rows deck, not committed) showed where the 70% row's start comes
+    from. At the row's end fb rises from 0.851 V towards its dark level
+    while hold is closed, and within 0.1 us of its rise g2 fell from 2.171
+    V to below ground and the drive line from 2.755 V to 1.40 V; while hold
+    is closed fb reaches the primary only through C_lead into x. The clamp
+    then woke (c at 2.40 V) and held x at ground while g2 recovered at
+    Mload2's rate, and by the time drv closes for the 70% row (56.7 us) the
+    line has overshot to 2.962 V, above the 2.939 V of the preset gate, so
+    the gate rises to 3.046 V and the light stays at 1% FS until 64 us. The
+    lead must therefore be kept off the Miller node while hold is closed,
+    which also removes the lift of item 30.
+
+    A first cut of that was run in a copy of the cells: C_lead onto the
+    first stage's output n1, which the hold gate joins to x while the loop
+    is closed and the dump gate holds at the dump's replica of x while hold
+    is closed, with the dump's bias raised from 5 nA to 50 nA so that it
+    takes up the lead's charge within a few microseconds. With C_lead at
+    138 fF and the loop closing at cycle 42 the rows bench at tt held its
+    rows 1.92% and 1.01% FS off, within main_typical's 2%, and with C_lead
+    at 200 fF and the loop closing at cycle 27 1.60% and 2.53% (signoff sim
+    of the rows bench on each copy). The other benches and corners have
+    not been run on it, so it is not in this release.

@@ -67,7 +67,8 @@ def chain_at_closing_pct(data, vddl):
     _, fb = waveform.period_means(data["time"], data["fb"], az_off - 2 * CLOCK_S, az_off, CLOCK_S)
     _, fb_closing = waveform.period_means(data["time"], data["fb"], closing - 2 * CLOCK_S, closing, CLOCK_S)
     reading = (fb.mean() - fb_closing.mean()) / level.SPAN_V * 100.0
-    start = max(closing - TRACK_PERIODS * CLOCK_S, cycle0 + (RAMP_CYCLE + 1) * CLOCK_S)
+    # a loop closing soon after rst opens still gets two whole periods
+    start = min(max(closing - TRACK_PERIODS * CLOCK_S, cycle0 + (RAMP_CYCLE + 1) * CLOCK_S), closing - 2 * CLOCK_S)
     light = level.level_pct(waveform.period_slope(data["time"], data["sense"], start, closing, CLOCK_S))
     return reading - light
 

@@ -77,6 +77,13 @@ def test_chain_reading_at_the_closing():
     assert row.chain_at_closing_pct(stale, VDDL) == pytest.approx(-45.0, abs=0.1)
 
 
+def test_chain_reading_with_the_edge_just_before_its_cycle():
+    # a drv edge read a few ns early must still leave two whole periods
+    data = with_chain(synthetic(3e-6, start_pct=90.0), 90.0)
+    data["drv"] = np.where((data["time"] >= CLOSE - 3e-9) & (data["time"] < OPENS), VDDL, 0.0)
+    assert np.isfinite(row.chain_at_closing_pct(data, VDDL))
+
+
 def test_gate_step_towards_bright_has_its_sign():
     brighter = with_chain(synthetic(3e-6), 1.0, gate_step_v=2e-3)
     assert row.gate_step_bright_mv(brighter, VDDL) == pytest.approx(2.0, abs=1e-6)

@@ -153,6 +153,18 @@ At cold the margin falls with the OLED pole (79 deg at 60 kHz, 42.5 deg at 200 k
 
 One model bench run costs 450 s to 509 s of CPU and 5.5 to 6.1 minutes of wall time at each corner (model runs), of which the transistor step takes about 5 minutes of CPU and runs beside the block fits. The block fits take about 100 s of CPU, and the model's 11 runs (three rows and eight open-loop cases) about 35 s under Icarus.
 
+### 4.6 Row start on the model
+
+measure/row_start.py plays the ways of starting a row on the model at every corner and over the four OLED conditions: a single row from a line left at a previous row's level, a still image over three frames, a 70% row after a brighter and after a darker row, and the gate's step when drv closes and when hold opens. One run plays several rows in sequence, each pixel with its own OLED and its gate kept on C_store between its rows. During the precharge the loop gate is open and Cc tracks the line, so out equals the line when the loop gate closes. The script reads CORNER/fitted.json, the dictionary that measure.model.block_fits returns at each corner; no target writes it yet (signoff/pending, row_start_target). The figures below are of the model with the fits of the column with C_lead at 138 fF, the loop closing at cycle 45 (the model's own chain reads within 1% FS only 3.7 us to 4.0 us after rst opens) and the precharge from cycle 0 to cycle 44, worst over the OLED conditions and corners.
+
+| Way | Step 1% to 100%, settling | Overshoot, 90% to 100% | Still image at 20%, third frame | Gate step when drv closes |
+|---|---|---|---|---|
+| towards dark | 31 us to 41 us, none at slow | 1846% to 3413% | 6.6% to 51.6% FS | -4.0 mV to -8.2 mV |
+| replica of M_drive, 3 sigma dark | 29.5 us to 37.3 us | 669% to 1308% | 13.0% to 15.4% FS | +110 mV to +158 mV |
+| the pixel's own gate, 3 sigma dark | 30.9 us to 41.1 us, none at slow with 200 kHz and eta 0.4 | 201% to 1089% | 19.3% to 19.5% FS | -3.7 mV to -4.4 mV |
+
+The pixel's own gate is the way chosen (doc/failures.rst, item 32). No way meets the overshoot row, because the primary's boost for an error present when hold opens overshoots every one of them, and with a plain integrator in its place no way rises from 1% within a row. With the pixel's own gate and the boost acting only on errors above 0.5 V, hand runs of the same model overshot by 0% to 22% and settled the 1% to 100% step in 27.5 us to 43.1 us over the corners. The defaults of the model's new parameters leave every run of the model bench as it was: the tables of the step, overshoot, ring and open-loop runs at tt were byte for byte equal before and after.
+
 ## 5 Row sequence
 
 A row is rowlen cycles of the 5 MHz clock (256 by default, 51.2 us). While rst_n is low the column rests in its reset state, with clr, az and hold closed and every row in reset. The sequencer changes each control on the clock edge that starts its cycle. The table gives the normal row of this release.
@@ -169,7 +181,7 @@ A row is rowlen cycles of the 5 MHz clock (256 by default, 51.2 us). While rst_n
 
 While hold is closed the primary's second stage holds its state on Cc and its follower drives the drive line, so the line carries the level that the primary held at the end of the row before. When drv closes, the line (about 1.9 pF with the wire) and the pixel's 0.53 pF C_store share charge, so the gate moves by about 78% of the difference between the line and the gate. The lead capacitor from fb into the primary's Miller node acts while hold is closed too, so the held line rises by about C_lead/Cc of fb's fall from its dark level to the held light.
 
-The loop closes before the chain reads the pixel's held light (design review, V1). In an overshoot run at tt the chain's reading through its drawn transfer was 1.7% FS short of a 90% light 16 cycles after rst opened and 0.2% FS short after 18, so the loop is to close at cycle 42. Before drv closes, the drive line and the primary's own state on Cc are to be set from the pixel's own gate, read through one added follower in the pixel and set 3 sigma dark, which the loop model chose over a precharge towards dark and over a replica of M_drive (doc/failures.rst, item 32). Neither is in this release: with the loop closing at cycle 42 the rows bench at tt held its 70% row 3.61% FS off against the 2% of main_typical, and the boost, which overshoots the 90% to 100% step by 200% to 3400% on the model whichever way is taken, must be chosen first (doc/failures.rst, item 33). The overshoot bench prints the chain's reading against the light when the loop closes (chain_at_closing_pct), and the gate's step when drv closes (gate_step_bright_mv, towards bright positive) against the gate step of 1% FS at full scale from two preset runs (gate_step_1pct_mv and gate_step_ratio).
+The loop closes before the chain reads the pixel's held light (design review, V1). In an overshoot run at tt the chain's reading through its drawn transfer was 1.7% FS short of a 90% light 16 cycles after rst opened and 0.2% FS short after 18, so the loop is to close at cycle 42. Before drv closes, the drive line and the primary's own state on Cc are to be set from the pixel's own gate, read through one added follower in the pixel and set 3 sigma dark, which the loop model chose over a precharge towards dark and over a replica of M_drive (doc/failures.rst, item 32). Neither is in this release: with the loop closing at cycle 42 the rows bench at tt held its 70% row 3.61% FS off against the 2% of main_typical, and the boost, which overshoots the 90% to 100% step by 200% to 3400% on the model whichever way is taken, must be chosen first (doc/failures.rst, item 33). A rows run with the primary's nodes saved showed why the 70% row is so sensitive: at the end of each row fb's return to its dark level reaches the held Miller node through C_lead, pulls the drive line down by 1.35 V and wakes the clamp, so the next row starts from the primary's recovery. With C_lead moved onto the hold-switched first-stage output, C_lead at 138 fF and the loop closing at cycle 42, the rows bench at tt held 1.92% and 1.01% FS in a copy of the cells; the other benches have not been run on it yet. The overshoot bench prints the chain's reading against the light when the loop closes (chain_at_closing_pct), and the gate's step when drv closes (gate_step_bright_mv, towards bright positive) against the gate step of 1% FS at full scale from two preset runs (gate_step_1pct_mv and gate_step_ratio).
 
 Bypass mode holds byp, drv and hold closed and opens the loop transmission gate, so ain drives the pixel's gate through the drive line. Sensor-out mode holds sel and sout closed, gates the chain's clocks off (clken low) and pulses rst every rowlen cycles, so the reset ramp reaches the pad; a tester clock of 100 kHz serves it.
 
