@@ -50,7 +50,7 @@ The project needs the following tools on PATH: ngspice 45 with d_cosim and Icaru
 
 ## 3 Results
 
-The figures in this table are of the schematic, from the CI run of commit 13c74b9 on a clean clone ("CI run"), except the two rows of the loop model, which come from `signoff sim` of the model bench at each corner on this release ("model runs", section 4). The step rows use the four OLED conditions of the specification (pole 60 kHz and 200 kHz, eta 0.2 and 0.4). Since that CI run the circuit has not changed; the loop model, its bench and two saved nodes of the row deck were added.
+The figures in this table are of the schematic, from the CI run of commit 13c74b9 on a clean clone ("CI run"), except the two rows of the loop model, which come from `signoff sim` of the model bench at each corner on this release ("model runs", section 4). The step rows use the four OLED conditions of the specification (pole 60 kHz and 200 kHz, eta 0.2 and 0.4). Since that CI run the circuit has not changed; the loop model, its bench, two saved nodes of the row deck, the clamp bench and the overshoot bench's figures of the loop's closing were added.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -68,6 +68,7 @@ The figures in this table are of the schematic, from the CI run of commit 13c74b
 | Loop phase margin, OLED poles 60 kHz to 200 kHz, on the model | 45 deg | 71.6 deg at tt, 84.0 deg at slow, 57.5 deg at fast, 39.1 deg at cold | model, model runs (section 4) |
 | Model settling against the transistors | 10% | 4.7% at tt, 0.0% at slow, 16.7% at fast, 7.0% at cold | model, model runs (section 4) |
 | Chain transfer against tau_d G k_avg | 0.5% (project) | 0.03% to 4.03% over corners and slopes (4.03% at slow) | chain, CI run |
+| OLED current with the error held towards bright | 20 nA (project) | peaks of 46.3 nA at tt, 40.1 nA at slow, 97.4 nA at fast and 35.3 nA at cold | clamp, signoff sim of this release |
 
 The step run at tt with 60 kHz and eta 0.2, which `make typical` runs, gave 0.027% FS of static error and 29.9 us of settling in the CI run. Every open item, with its reason, is listed in signoff/pending. The review findings and their cover are in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
@@ -181,7 +182,7 @@ A row is rowlen cycles of the 5 MHz clock (256 by default, 51.2 us). While rst_n
 
 While hold is closed the primary's second stage holds its state on Cc and its follower drives the drive line, so the line carries the level that the primary held at the end of the row before. When drv closes, the line (about 1.9 pF with the wire) and the pixel's 0.53 pF C_store share charge, so the gate moves by about 78% of the difference between the line and the gate. The lead capacitor from fb into the primary's Miller node acts while hold is closed too, so the held line rises by about C_lead/Cc of fb's fall from its dark level to the held light.
 
-The loop closes before the chain reads the pixel's held light (design review, V1). In an overshoot run at tt the chain's reading through its drawn transfer was 1.7% FS short of a 90% light 16 cycles after rst opened and 0.2% FS short after 18, so the loop is to close at cycle 42. Before drv closes, the drive line and the primary's own state on Cc are to be set from the pixel's own gate, read through one added follower in the pixel and set 3 sigma dark, which the loop model chose over a precharge towards dark and over a replica of M_drive (doc/failures.rst, item 32). Neither is in this release: with the loop closing at cycle 42 the rows bench at tt held its 70% row 3.61% FS off against the 2% of main_typical, and the boost, which overshoots the 90% to 100% step by 200% to 3400% on the model whichever way is taken, must be chosen first (doc/failures.rst, item 33). A rows run with the primary's nodes saved showed why the 70% row is so sensitive: at the end of each row fb's return to its dark level reaches the held Miller node through C_lead, pulls the drive line down by 1.35 V and wakes the clamp, so the next row starts from the primary's recovery. With C_lead moved onto the hold-switched first-stage output, C_lead at 138 fF and the loop closing at cycle 42, the rows bench at tt held 1.92% and 1.01% FS in a copy of the cells; the other benches have not been run on it yet. The overshoot bench prints the chain's reading against the light when the loop closes (chain_at_closing_pct), and the gate's step when drv closes (gate_step_bright_mv, towards bright positive) against the gate step of 1% FS at full scale from two preset runs (gate_step_1pct_mv and gate_step_ratio).
+The loop closes before the chain reads the pixel's held light (design review, V1). In an overshoot run at tt the chain's reading through its drawn transfer was 1.7% FS short of a 90% light 16 cycles after rst opened and 0.2% FS short after 18, so the loop is to close at cycle 42. Before drv closes, the drive line and the primary's own state on Cc are to be set from the pixel's own gate, read through one added follower in the pixel and set 3 sigma dark, which the loop model chose over a precharge towards dark and over a replica of M_drive (doc/failures.rst, item 32). Neither is in this release: with the loop closing at cycle 42 the rows bench at tt held its 70% row 3.61% FS off against the 2% of main_typical, and the boost, which overshoots the 90% to 100% step by 200% to 3400% on the model whichever way is taken, must be chosen first (doc/failures.rst, item 33). A rows run with the primary's nodes saved showed why the 70% row is so sensitive: at the end of each row fb's return to its dark level reaches the held Miller node through C_lead, pulls the drive line down by 1.35 V and wakes the clamp, so the next row starts from the primary's recovery. With C_lead moved onto the hold-switched first-stage output, C_lead at 138 fF and the loop closing at cycle 42, the rows bench at tt held 1.92% and 1.01% FS in a copy of the cells; the other benches have not been run on it yet. The overshoot bench prints the chain's reading against the light when the loop closes (chain_at_closing_pct), and the gate's step when drv closes (gate_step_bright_mv, towards bright positive) against the gate step of 1% FS at full scale from two preset runs (gate_step_1pct_mv and gate_step_ratio). In the CI run of 74ff009, with the loop closing at cycle 27, the chain's reading was 58.7% to 79.2% FS short of the 90% light when the loop closed, and the gate stepped towards bright by 8.3 mV to 60.0 mV at tt, slow and fast (18 to 165 gate steps of 1% FS) and towards dim by 120 mV at cold.
 
 Bypass mode holds byp, drv and hold closed and opens the loop transmission gate, so ain drives the pixel's gate through the drive line. Sensor-out mode holds sel and sout closed, gates the chain's clocks off (clken low) and pulses rst every rowlen cycles, so the reset ramp reaches the pad; a tester clock of 100 kHz serves it.
 
@@ -201,5 +202,6 @@ The table gives the wall time of each bench's run at tt in the CI run of 13c74b9
 | stab | 4 | AC | seconds |
 | chain | 4 | 38 us | about a minute |
 | model | 4 | block runs of 1 us to 58 us, one 47.5 us transistor row, the model's runs | 5.5 to 6.1 min on its own (model runs) |
+| clamp | 16 | two 46.5 us runs of the sampler, the primary and one pixel | about 30 s of CPU a corner (signoff sim) |
 
-The whole .ci/run of d4eec50 on a clean clone, with an empty HOME, shared/ beside it and 8 cores, took 63.5 minutes (3810 s of wall time, 25760 s of CPU; SIGNOFF OPEN, exit 0, 118 tests passed): 56.8 minutes for the rows and 6.5 minutes for the planted fault, which reruns the model bench at every corner. That is 21 minutes more than the run of 13c74b9 (42.2 minutes), for the model bench's four corners and the fault, and over the 60 minutes aimed at (signoff/pending, ci_time). Its figures of the loop model equal the model runs of section 4.
+The whole .ci/run of d4eec50 on a clean clone, with an empty HOME, shared/ beside it and 8 cores, took 63.5 minutes (3810 s of wall time, 25760 s of CPU; SIGNOFF OPEN, exit 0, 118 tests passed): 56.8 minutes for the rows and 6.5 minutes for the planted fault, which reruns the model bench at every corner. That is 21 minutes more than the run of 13c74b9 (42.2 minutes), for the model bench's four corners and the fault, and over the 60 minutes aimed at (signoff/pending, ci_time). Its figures of the loop model equal the model runs of section 4. The .ci/run of 74ff009 on a clean clone, with an empty HOME and 8 cores, took 69.4 minutes (4164 s of wall time, 28228 s of CPU; SIGNOFF OPEN, exit 0, 153 tests passed); it adds the clamp bench and two preset runs of each overshoot run to the run of d4eec50.
