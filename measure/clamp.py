@@ -44,12 +44,10 @@ def run_case(env, name, level):
     gate = bench.preset(env, level)
     values = {"start_level": gate, "g2_start": gate - bench.HELD_G2_OFFSET_V, "x_start": bench.HELD_MILLER_V,
               "run_stop": RUN_STOP_S}
-    lines = [f".include {env['header']}", f".include {env['netlist']}", f".include {DECK}",
-             *bench._header_params(env["header"]),
-             ".param " + " ".join(f"{key}={value:.9g}" for key, value in values.items())]
     record = env["dir"] / "clamp.txt"
     record.unlink(missing_ok=True)
-    bench._run(env["dir"], f"clamp_{name}", lines)
+    # the deck sets the held primary's start itself, so no .ic line
+    bench.column(env, DECK.stem, f"clamp_{name}", values, "")
     if not record.exists():
         raise bench.SimulationFailed(f"clamp_{name} wrote no {record.name}")
     kept = env["dir"] / f"clamp_{name}.txt"
