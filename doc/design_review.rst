@@ -9,7 +9,8 @@ The plan was reviewed before design, and a second reading of it brought four
 more cases (S1 to S4). The waveforms of the first column on transistors gave
 L1 to L7, and the work on them gave M1 to M8. The design review's reading of
 the regulating column gave V1 to V9, of which V1, V2, V3 and V7 are worked
-below and not yet closed, and building the model gave N1 to N3. The changed row
+below and not yet closed, building the model gave N1 to N3, and runs of rows
+that follow the column's own rows gave P1. The changed row
 sequence and its review follow in section 2. Each finding is listed below with
 its severity, the fix taken and the run that covers it. A finding whose test
 does not exist yet points at the pending row that stands in for it.
@@ -106,8 +107,8 @@ does not exist yet points at the pending row that stands in for it.
        to 10% from 1% has a crossover near 1.5 kHz at the slow corner
        and cannot settle to 1% FS in 40 us.
      - serious
-     - Not fixed in this first cut, and not yet shown by a run. The
-       integration rate would have to follow the commanded current.
+     - Fails at tt; not fixed. The integration rate would have to follow
+       the commanded current.
      - still open, pending row settling_low_levels
    * - S2
      - The boost can wind up while the OLED capacitor charges, so the
@@ -312,6 +313,13 @@ does not exist yet points at the pending row that stands in for it.
      - moderate
      - Not fixed: the clamp's loop is to be modelled from its block run.
      - model_agreement pending at fast (failures, item 27)
+   * - P1
+     - Every row bench starts from a preset 1% state and reads the sensed
+       level, which hides failing rows after the column's own rows and
+       the front end's gain at the corners.
+     - serious
+     - Not fixed.
+     - signoff/pending, settling_low_levels and static_error
 
 2. Review of the changed row sequence
 -------------------------------------
@@ -340,8 +348,8 @@ after them.
      - serious
      - A precharge that brings the line to the pixel's own gate before drv
        closes.
-     - not yet: rows bench cases after a brighter and a darker row
-       (signoff/pending, settling_low_levels and row_start_precharge)
+     - fails at tt; not fixed (signoff/pending, settling_low_levels and
+       row_start_precharge)
    * - X2
      - The precharge has no cycle: fb settles at cycle 42, where drv also
        closes and hold opens.
@@ -356,7 +364,7 @@ after them.
      - serious
      - The pixel's own level as the precharge, so a still image converges
        over frames.
-     - not yet (signoff/pending, settling_low_levels)
+     - fails at tt; not fixed (signoff/pending, settling_low_levels)
    * - X4
      - From 1% to 100% at a 40 kHz crossover the loop needs about 37 us
        after it closes, 45 us from cycle 0 by hand estimate.
@@ -371,8 +379,8 @@ after them.
      - serious
      - A precharge for pixels held below 1% FS, and a dim-side floor of the
        drive.
-     - not yet: the dark-start step of make corners (signoff/pending,
-       corners_target)
+     - fails at tt; not fixed. The dark-start step of make corners is not
+       built (signoff/pending, corners_target)
    * - X6
      - The lead's lift of the held line while fb falls (21 mV at 90%)
        starts a 90% pixel near 54% FS, and the lift depends on the previous

@@ -2,7 +2,7 @@
 
 hut-pixel-loop is one column of an optically regulated OLED-on-silicon microdisplay driver, an analog IP block for IHP SG13G2 on 3.3 V sg13_hv devices. It drives the selected pixel's OLED with up to 10 nA and servos the pixel photodiode's signal to the commanded level. The photodiode's ramp is differentiated by a switched-capacitor stage, scaled by a switched-capacitor gain stage, and compared with the sampled command by an integrating primary op-amp that sets the pixel's drive line. Every switched capacitor has a cap_cmim in parallel, so neither feedback op-amp is ever in open loop.
 
-This release is the third cut on transistors. The column starts from a DC operating point in its reset state and regulates at tt: the step from 1% to full scale settles within 40 us with 0.03% to 0.14% FS of static error over the OLED conditions, and the rows bench holds both rows within 2% FS. Every column bench runs to its end at tt. The corners, the 10% step's overshoot and the offset spread are not closed yet (section 3).
+This release is the third cut on transistors. The column starts from a DC operating point in its reset state and regulates at tt from a preset 1% state: the step from 1% to full scale settles within 40 us with 0.03% to 0.14% FS of static error over the OLED conditions, and the rows bench holds both rows within 2% FS. Rows that follow the column's own previous rows fail at tt. A dim row after a brighter row, the first rows after reset and steps from 1% to 5% and to 10% miss the static error and the held error, and a full-scale row after a dark row misses the settling time. The row start that is to mend this is not built. Every column bench runs to its end at tt. The corners, the 10% step's overshoot and the offset spread are not closed yet (section 3).
 
 ## 1 Block diagram
 
@@ -46,6 +46,8 @@ Two commands set up and check a fresh machine. Each installs the Python packages
 | `make model` | fits the loop model at tt from its block runs, and prints its parameters, phase margin and settling beside the transistor step's (about 8 minutes of CPU, most of it the transistor step) |
 | `make convergence` | runs the step bench at tt with the chosen solver options and with gear and reltol 1e-5, and compares static error (through the settled level) and settling (about 16 minutes) |
 
+The command is vcmd - vref. 1 V is full scale, a photocurrent of 2 nA. The benches hold vref at 1.0 V. iref sinks 1 uA at 27 C, proportional to absolute temperature, as the benches' reference does.
+
 The project needs the following tools on PATH: ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog 13 (also for the loop model), xschem, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending. CI (.ci/run) runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 ## 3 Results
@@ -54,17 +56,17 @@ The figures in this table are of the schematic, from the CI run of commit 13c74b
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Static error, 1% to 100% step | 1% FS | 0.03% to 0.14% FS at tt; 2.8% to 3.7% FS at slow; 1.15% to 1.18% FS at fast; 1.29% to 8.26% FS at cold; the fast run with 200 kHz and eta 0.4 stopped (doc/failures.rst, item 23) | step, CI run |
-| Settling to 1% | 40 us | 27.3 us to 35.1 us at tt; 31.9 us to 37.3 us at slow; 19.9 us to 27.3 us at fast; 36.9 us and 39.1 us at cold with 60 kHz, none with 200 kHz | step, CI run |
+| Static error, 1% to 100% step | 1% FS | From a preset 1% state: 0.03% to 0.14% FS at tt; 2.8% to 3.7% FS at slow; 1.15% to 1.18% FS at fast; 1.29% to 8.26% FS at cold; the fast run with 200 kHz and eta 0.4 stopped (doc/failures.rst, item 23). Read from the sense line's slope through the chain's drawn transfer, which leaves out the sense front end's gain. That gain is 0.90 to 1.12 of its tt value over the corners (section 4.2), so at slow, fast and cold the light misses the command by about a tenth of full scale. | step, CI run |
+| Settling to 1% | 40 us | From a preset 1% state: 27.3 us to 35.1 us at tt; 31.9 us to 37.3 us at slow; 19.9 us to 27.3 us at fast; 36.9 us and 39.1 us at cold with 60 kHz, none with 200 kHz | step, CI run |
 | Overshoot of the 10% step | 20% | 761% to 1709% of the step at tt, 377% to 4286% over the corners; the cold run with 200 kHz and eta 0.4 stopped | overshoot, CI run |
 | Largest vcm slope, loop closed | 17 uV/us (project) | 5.7 uV/us at tt, 60 kHz, eta 0.2; up to 139 uV/us at tt and 204 uV/us at cold at the other conditions | step, CI run |
-| Analog column current | 12 uA with the sequencer | 9.84 uA to 9.86 uA at tt without the sequencer | step, CI run |
-| Held error, two rows | 2% FS | 1.30% and 1.55% FS at tt; 1.92% and 0.50% at fast; 3.83% and 0.01% at slow; 1.31% and 5.10% at cold | rows, CI run |
+| Analog column current | 12 uA with the sequencer | 9.84 uA to 9.86 uA at tt without the sequencer, from cycle 0 to drv's opening of a single row started from a preset. This leaves out the row change, where the clamp wakes and the supply current rises far above it, so the column's current over continuous rows is higher and not yet measured. | step, CI run |
+| Held error, two rows | 2% FS | From a preset 1% state: 1.30% and 1.55% FS at tt; 1.92% and 0.50% at fast; 3.83% and 0.01% at slow; 1.31% and 5.10% at cold. Read from the sensed level as the static error is, so at slow, fast and cold the light misses the command by about a tenth of full scale. | rows, CI run |
 | Sense-line step at sel | 50 mV (project) | 12.1 mV at tt, 12.1 mV to 19.3 mV over the corners | rows, CI run |
 | fb from vcm when az opens | 0.3 V (project) | 0.060 V at tt, 0.002 V to 0.131 V over the corners | rows, CI run |
 | Offset, 16 samples at tt | 4 mV sigma | 8.81 mV sigma, -23.1 mV to 13.9 mV; all 16 samples ran to their end | offset, CI run |
 | Sensor-out linearity | 2% of reading | 2.84% at tt, 2.77% to 2.95% over the corners | sensor_out, CI run |
-| Feedback op-amp phase margin | 60 deg | 66.98 deg (fb_gain in phase 2 at fast), up to 89.24 deg | stab, CI run, on the cells themselves |
+| Feedback op-amp phase margin | 60 deg | 66.98 deg with clr open (fb_gain in phase 2 at fast), up to 89.24 deg; with clr closed, in every row and in sensor-out, both op-amps lack margin (signoff/pending, fb_gain_clr_oscillation) | stab, CI run, on the cells themselves |
 | Loop phase margin, OLED poles 60 kHz to 200 kHz, on the model | 45 deg | 71.6 deg at tt, 84.0 deg at slow, 57.5 deg at fast, 39.1 deg at cold | model, model runs (section 4) |
 | Model settling against the transistors | 10% | 4.7% at tt, 0.0% at slow, 16.7% at fast, 7.0% at cold | model, model runs (section 4) |
 | Chain transfer against tau_d G k_avg | 0.5% (project) | 0.03% to 4.03% over corners and slopes (4.03% at slow) | chain, CI run |
