@@ -60,7 +60,7 @@ The figures in this table are of the schematic, from the CI run of commit 13c74b
 | Settling to 1% | 40 us | From a preset 1% state: 27.3 us to 35.1 us at tt; 31.9 us to 37.3 us at slow; 19.9 us to 27.3 us at fast; 36.9 us and 39.1 us at cold with 60 kHz, none with 200 kHz | step, CI run |
 | Overshoot of the 10% step | 20% | 761% to 1709% of the step at tt, 377% to 4286% over the corners; the cold run with 200 kHz and eta 0.4 stopped | overshoot, CI run |
 | Largest vcm slope, loop closed | 17 uV/us (project) | 5.7 uV/us at tt, 60 kHz, eta 0.2; up to 139 uV/us at tt and 204 uV/us at cold at the other conditions | step, CI run |
-| Analog column current | 12 uA with the sequencer | 9.84 uA to 9.86 uA at tt without the sequencer, from cycle 0 to drv's opening of a single row started from a preset. This leaves out the row change, where the clamp wakes and the supply current rises far above it, so the column's current over continuous rows is higher and not yet measured. | step, CI run |
+| Analog column current | 12 uA with the sequencer | 9.84 uA to 9.86 uA at tt without the sequencer, from cycle 0 to drv's opening of a single row started from a preset. This leaves out the row change, where the clamp wakes and the supply current rises far above it, so the column's current over continuous rows is higher and not yet measured. The sequencer's 29 flip-flops, clocked at 5 MHz from vddl, are not in this figure, and with them the column exceeds 12 uA at tt. | step, CI run |
 | Held error, two rows | 2% FS | From a preset 1% state: 1.30% and 1.55% FS at tt; 1.92% and 0.50% at fast; 3.83% and 0.01% at slow; 1.31% and 5.10% at cold. Read from the sensed level as the static error is, so at slow, fast and cold the light misses the command by about a tenth of full scale. | rows, CI run |
 | Sense-line step at sel | 50 mV (project) | 12.1 mV at tt, 12.1 mV to 19.3 mV over the corners | rows, CI run |
 | fb from vcm when az opens | 0.3 V (project) | 0.060 V at tt, 0.002 V to 0.131 V over the corners | rows, CI run |
